@@ -1,0 +1,40 @@
+Atrivo whole modulator on transistors, fast mode, 20 start-up and 200 measured cycles at a DC input
+.include ip/clockgen.sp
+.include ip/bias.sp
+.include ip/ota1.sp
+.include ip/ota2.sp
+.include ip/cmfb.sp
+.include ip/comparator.sp
+.include ip/dacdrv.sp
+.include ip/scint.sp
+.include ip/atrivo.sp
+
+.param uin=-0.5 tclk=62.5n fast=1
+.include benches/modulator.inc
+
+* ANALYSIS
+.control
+set num_threads=1
+save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
+tran 0.1n 13.8u
+
+let vin = v(vinp) - v(vinn)
+let vref = v(vrefp) - v(vrefn)
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+set wr_singlescale
+set wr_vecnames
+wrdata bitstream.dat v(clk) v(bs) vin vref
+wrdata states.dat v(clk) v(xdut.p1) v(xdut.p2) x1 x2 v(bs)
+
+* power over the 200 measured cycles
+meas tran isup avg i(vsup) from=1.25u to=13.75u
+meas tran irefp avg i(vrp) from=1.25u to=13.75u
+meas tran irefn avg i(vrn) from=1.25u to=13.75u
+let power_mw = -isup*v(vsup)[0]*1e3
+let pref_mw = -(irefp*0.85 + irefn*0.35)*1e3
+echo "power_mw = $&power_mw"
+echo "pref_mw = $&pref_mw"
+.endc
+.end

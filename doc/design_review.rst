@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and saw only the
+specification and the plan. Each finding below came with a failing case worked through in numbers.
+The plan now carries every fix, and no requirement was eased to close a finding.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A Cs2 shared between input and DAC forces a1 = 1/2, and x1 then overruns the OTA.
+     - -6 dBFS tone in the ideal loop: x1 reaches 1.36 FS (0.68 V differential). At +0.8 FS DC it reaches 1.4 FS.
+     - serious
+     - a1 = 1/4 (Ci1 = 4 Cs1) and a separate stage-2 DAC capacitor Cd2 = Cs2/2.
+       x1 peaks at 0.68 FS at -6 dBFS.
+     - ``model/ideal_loop.py`` prints max x1 and x2 for the tone and at DC 0, +0.3, -0.5, +0.8 FS;
+       the ota1_gain staircase walks x1 past 0.5 V.
+   * - 2
+     - 1:2 FDCM mirrors with a crossed Cff give a net negative load, an inductive diode resonating at
+       crossover and a 2:1 doublet.
+     - tt fast: CL - Cff = 0.6 pF, closed-loop poles at +5.6 +- j53.5 MHz (unstable); slow about 1 deg.
+     - serious
+     - 1:1 mirrors. Cff of about ten gate capacitances is then neutral at low frequency. The R Cg corner and
+       Cff are placed by the closed-loop poles in both modes.
+     - pm_fast, pm_slow; the kick transients of the FDCM comparison bench in both modes.
+   * - 3
+     - The two switches in series with Cs1 in p2 add a pole as slow as the OTA.
+     - ss_cold with 2 kOhm a switch: 4 ns against a 3.5 ns loop time constant, 0.5 % only after 33 to 40 ns.
+     - serious
+     - (R_DAC + R_top + source) x Cs1 at most 1 ns at ss_cold, about 300 to 500 Ohm a switch.
+     - Project rows p2_rc_refp and p2_rc_refn from the switch bench; settle_fast at every corner.
+   * - 4
+     - The phase-margin budget sat on the p2 loop, but the p1 loop with Cs2 attached crosses higher.
+     - 70 deg in p2 leaves 59 to 63 deg in p1 at tt, about 50 deg after corners and extraction.
+     - serious
+     - 70 deg budgeted on the worst OTA1 loop; every loop is printed and the lowest reported.
+     - pm_fast, pm_slow at every corner.
+   * - 5
+     - Mid-supply switches and the comparator input sit in a dead band at ss_cold.
+     - 1.08 V, -20 C: both devices of a minimum-length gate barely conduct from 0.45 to 0.63 V, and Cs2's sample
+       misses x1 by up to 0.09 V a side.
+     - serious
+     - Longer-L gates (lower Vth) sized on the switch bench; a comparator input pair that works at VCMO.
+     - Switch bench at ss_cold; main_fast at ss_cold.
+   * - 6
+     - The plain (1 - z^-1)^2 loop cannot give 70 dB at -6 dBFS.
+     - Ideal 1-bit loop, six tones, 2^17 points: 70.2 dB before any thermal noise.
+     - serious
+     - Resonator g = 0.0016 (Cg about 6.4 fF) puts the NTF zeros in band: 73.3 dB ideal.
+     - ``model/ideal_loop.py`` SQNR with and without g; project row coef_g on transistors; sndr_fast and
+       sndr_slow once the model is built.
+   * - 7
+     - bias_start could pass a dead reference.
+     - A fast ramp seeds the loop through C dV/dt whether or not the start-up works, and a dead output is
+       settled at once against its own final value.
+     - serious
+     - Targets from the DC operating point, currents above half of design, a 1 us ramp, a 1 ms ramp and the
+       zero-current state, both modes.
+     - bias_start; the planted fault that removes the start-up device.
+   * - 8
+     - The gain and phase-margin benches had no valid DC operating point.
+     - Summing nodes and the CMFB control node float at DC: a singular matrix, or an input at 0 V instead of VCMI.
+     - serious
+     - Gain from a clocked transient with the real CMFB. The AC probe holds floating nodes at their end-of-p2
+       values and prints the common-mode levels.
+     - ota1_gain, pm_fast, pm_slow.
+   * - 9
+     - The settling measurement could fail everywhere or pass a dead output.
+     - Against the ideal 0.3 V the finite-gain error never enters 0.5 %. Against the record's end a stuck
+       output reads 0 ns.
+     - serious
+     - Final value after 300 ns of held p2; the step must be 0.3 V x A beta / (1 + A beta) within 5 %.
+     - settle_fast; the measurement tests (flat, half and reversed steps, truncated and garbled records,
+       tau = 5 ns and 3 ns).

@@ -1,0 +1,189 @@
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# runs as python3 model/ideal_loop.py as well as with -m from the project root
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas.spectrum import analyse  # noqa: E402
+
+# LOOP COEFFICIENTS
+A1 = 0.25  # Cs1 / Ci1
+B2 = 0.5  # Cs2 / Ci2
+C2 = 0.25  # Cd2 / Ci2
+G = 0.0016  # Cg / Ci1, resonator
+BETA1 = 0.75  # Ci1 / (Ci1 + Cs1 + Cp1)
+BETA2 = 0.55  # Ci2 / (Ci2 + Cs2 + Cd2 + Cp2)
+
+# RUN LENGTHS
+OSR = 64
+POINTS = 2 ** 17
+LEAD_IN = 4096  # samples dropped before every analysis
+TONE_BINS = (53, 101, 149, 199, 251, 307)  # odd, so coherent and not repeating; band edge is bin 1024
+TONE_AMPLITUDE = 0.5  # -6 dBFS
+DC_INPUTS = (0.0, 0.3, -0.5, 0.8)
+DC_STEPS = 16384
+SMALL_INPUTS = (0.0001, 0.0002, 0.0003, 0.0004, 0.0005, 0.0006, 0.0008, 0.001, 0.0015, 0.002)
+SMALL_STEPS = 2 ** 20
+DITHERS = (0.01, 0.1)  # FS peak at the quantizer input
+SEED = 20261225
+
+# Sampled kT/C of both Cs1 plates in both phases, 4kT/Cs1 at 85 C, referred to FS = 0.5 V
+SAMPLING_NOISE = np.sqrt(4 * 1.380649e-23 * 358.15 / 1e-12) / 0.5
+
+
+def leakage(gain_db, beta):
+    """Pole and charge-transfer scale of a parasitic-insensitive SC integrator with OTA gain A.
+
+    Charge conservation at the summing node, held at -vout/A, gives
+        x[n+1] = p x[n] + s (Cs/Ci) in[n],  p = (1 + 1/A) / (1 + 1/(A beta)),  s = 1 / (1 + 1/(A beta)),
+    with beta = Ci / (Ci + sum of the capacitors on the summing node), so 1 - p is close to (1/beta - 1)/A.
+    """
+    if gain_db is None:
+        return 1.0, 1.0
+    gain = 10 ** (gain_db / 20)
+    return (1 + 1 / gain) / (1 + 1 / (gain * beta)), 1 / (1 + 1 / (gain * beta))
+
+
+@dataclass(frozen=True)
+class Loop:
+    resonator: float = G
+    gain_db: float | None = None  # None for ideal integrators
+    dither: float = 0.0  # peak of uniform dither at the quantizer input, FS
+    input_noise: float = 0.0  # rms of white noise added to the input, FS
+
+
+def simulate(loops, inputs, steps, seed=SEED):
+    """Run every loop variant side by side; inputs is (steps, columns) or (columns,) for DC.
+
+    Returns the bitstream (steps, columns) and the peak |x1|, |x2| of each column.
+    """
+    columns = len(loops)
+    pole1, scale1 = np.array([leakage(loop.gain_db, BETA1) for loop in loops]).T
+    pole2, scale2 = np.array([leakage(loop.gain_db, BETA2) for loop in loops]).T
+    resonator = np.array([loop.resonator for loop in loops])
+    dither = np.array([loop.dither for loop in loops])
+    input_noise = np.array([loop.input_noise for loop in loops])
+    inputs = np.asarray(inputs, dtype=float)
+    constant = inputs.ndim == 1
+
+    rng = np.random.default_rng(seed)
+    dithered = bool(np.any(dither))
+    noisy = bool(np.any(input_noise))
+
+    x1 = np.zeros(columns)
+    x2 = np.zeros(columns)
+    peak1 = np.zeros(columns)
+    peak2 = np.zeros(columns)
+    bits = np.empty((steps, columns), dtype=np.int8)
+    for n in range(steps):
+        if n % 4096 == 0:
+            if dithered:
+                quantizer_noise = rng.uniform(-1, 1, size=(4096, columns)) * dither
+            if noisy:
+                sampling_noise = rng.standard_normal(size=(4096, columns)) * input_noise
+        level = x2 + quantizer_noise[n % 4096] if dithered else x2
+        v = np.where(level >= 0, 1.0, -1.0)
+        u = inputs if constant else inputs[n]
+        if noisy:
+            u = u + sampling_noise[n % 4096]
+        x1, x2 = (pole1 * x1 + scale1 * (A1 * (u - v) - resonator * x2),
+                  pole2 * x2 + scale2 * (B2 * x1 - C2 * v))
+        np.maximum(peak1, np.abs(x1), out=peak1)
+        np.maximum(peak2, np.abs(x2), out=peak2)
+        bits[n] = v
+    return bits, peak1, peak2
+
+
+def tone_inputs(count):
+    n = np.arange(-LEAD_IN, POINTS)[:, None]
+    bins = np.array(TONE_BINS * count)[None, :]
+    return TONE_AMPLITUDE * np.sin(2 * np.pi * bins * n / POINTS)
+
+
+def describe(loop):
+    resonator = f"g = {loop.resonator:g}" if loop.resonator else "g = 0"
+    gain = "ideal" if loop.gain_db is None else f"A = {loop.gain_db:g} dB"
+    dither = f", dither +-{loop.dither:g} FS" if loop.dither else ""
+    noise = f", input noise {loop.input_noise:.2g} FS rms" if loop.input_noise else ""
+    return f"{resonator}, {gain}{dither}{noise}"
+
+
+def main():
+    started = time.time()
+
+    # CAPACITORS
+    # Stage 2 is scaled down by 4 from stage 1 because its noise is shaped by the first integrator.
+    cs1 = 1.0
+    ci1 = cs1 / A1
+    cs2 = cs1 / 4
+    ci2 = cs2 / B2
+    print("Capacitors from Cs1 = 1 pF (Cs2 = Cs1/4)")
+    print(f"  Ci1 = {ci1:.3f} pF  Cg = {G * ci1 * 1e3:.2f} fF  Cs2 = {cs2:.3f} pF  "
+          f"Ci2 = {ci2:.3f} pF  Cd2 = {C2 * ci2:.3f} pF")
+    print()
+
+    print("Leaky integrator: x[n+1] = p x[n] + s (Cs/Ci) in[n], p = (1 + 1/A)/(1 + 1/(A beta)), "
+          f"s = 1/(1 + 1/(A beta)), beta1 = {BETA1}, beta2 = {BETA2}")
+    for gain_db in (40, 35):
+        pole1, scale1 = leakage(gain_db, BETA1)
+        pole2, scale2 = leakage(gain_db, BETA2)
+        print(f"  A = {gain_db} dB: p1 = {pole1:.5f}  s1 = {scale1:.5f}  p2 = {pole2:.5f}  s2 = {scale2:.5f}")
+    print()
+
+    # TONES AT -6 DBFS
+    variants = [Loop(resonator=0.0), Loop(), Loop(gain_db=40), Loop(gain_db=35),
+                Loop(resonator=0.0, gain_db=40)] + [Loop(gain_db=40, dither=peak) for peak in DITHERS]
+    variants.append(Loop(gain_db=40, input_noise=SAMPLING_NOISE))
+    loops = [variant for variant in variants for _ in TONE_BINS]
+    bits, peak1, peak2 = simulate(loops, tone_inputs(len(variants)), LEAD_IN + POINTS)
+    print(f"Tone at -6 dBFS, {POINTS} points, OSR {OSR}, Hann, SQNR mean of bins {TONE_BINS}")
+    print(f"  {'loop':48s} {'max|x1|':>8s} {'max|x2|':>8s} {'SQNR dB':>8s} {'min':>6s} {'max':>6s}")
+    for index, variant in enumerate(variants):
+        columns = range(index * len(TONE_BINS), (index + 1) * len(TONE_BINS))
+        sqnr = [analyse(bits[LEAD_IN:, column], OSR, "hann", signal_bin=TONE_BINS[k])["sndr_db"]
+                for k, column in enumerate(columns)]
+        print(f"  {describe(variant):48s} {max(peak1[columns]):8.3f} {max(peak2[columns]):8.3f} "
+              f"{np.mean(sqnr):8.2f} {min(sqnr):6.2f} {max(sqnr):6.2f}")
+    print()
+
+    # DC INPUTS
+    variants = [Loop(resonator=0.0), Loop(), Loop(gain_db=40), Loop(gain_db=35)]
+    loops = [variant for variant in variants for _ in DC_INPUTS]
+    inputs = np.array(DC_INPUTS * len(variants))
+    bits, peak1, peak2 = simulate(loops, inputs, DC_STEPS)
+    print(f"DC inputs, {DC_STEPS} steps from reset: max|x1| / max|x2|, and the error of the "
+          "mean over cycles 20 to 219")
+    print(f"  {'loop':48s} " + " ".join(f"{u:>+18.1f}" for u in DC_INPUTS))
+    for index, variant in enumerate(variants):
+        cells = []
+        for k, u in enumerate(DC_INPUTS):
+            column = index * len(DC_INPUTS) + k
+            error = np.mean(bits[20:220, column]) - u
+            cells.append(f"{peak1[column]:5.3f}/{peak2[column]:5.3f} {error:+7.4f}")
+        print(f"  {describe(variant):48s} " + " ".join(f"{cell:>18s}" for cell in cells))
+    print()
+
+    # SMALL DC INPUTS
+    variants = ([Loop(), Loop(gain_db=40), Loop(gain_db=35), Loop(resonator=0.0, gain_db=40)]
+                + [Loop(gain_db=40, dither=peak) for peak in DITHERS]
+                + [Loop(gain_db=40, input_noise=SAMPLING_NOISE)])
+    loops = [variant for variant in variants for _ in SMALL_INPUTS]
+    inputs = np.array(SMALL_INPUTS * len(variants))
+    bits, _, _ = simulate(loops, inputs, LEAD_IN + SMALL_STEPS)
+    means = np.mean(bits[LEAD_IN:], axis=0)
+    print(f"Small DC inputs, bitstream mean over {SMALL_STEPS} steps after {LEAD_IN}")
+    for index, variant in enumerate(variants):
+        print(f"  {describe(variant)}")
+        print(f"    {'input':>8s} {'mean':>10s} {'error':>10s}")
+        for k, u in enumerate(SMALL_INPUTS):
+            mean = means[index * len(SMALL_INPUTS) + k]
+            print(f"    {u:8.4f} {mean:10.6f} {mean - u:+10.6f}")
+    print()
+    print(f"run time {time.time() - started:.1f} s, seed {SEED}")
+
+
+if __name__ == "__main__":
+    main()

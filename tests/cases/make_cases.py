@@ -1,0 +1,123 @@
+"""Generated every record in tests/cases: python3 tests/cases/make_cases.py (rewrites them)."""
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+# BITSTREAM RECORDS
+PERIOD = 62.5e-9
+VDD = 1.2
+SKIP = 20
+MEASURED = 200
+TRAILING = 10
+
+
+def known_bits():
+    """+1 over the skipped cycles, a period-20 pattern of mean exactly 0.3, then -1.
+
+    The pattern ends on -1, so a window shifted by one cycle reads 0.31 instead of 0.3.
+    """
+    ones = [(i + 1) * 13 // 20 - i * 13 // 20 for i in range(20)]
+    pattern = [2 * bit - 1 for bit in reversed(ones)]
+    return [1] * SKIP + pattern * (MEASURED // 20) + [-1] * TRAILING
+
+
+def bitstream_rows(bits, vin_measured=0.15, vref=0.5):
+    """CLK starts low, rises at T/2 and falls at T as on the bench; BS changes 1 ns after the rise."""
+    count = len(bits)
+    rows = [(0.0, 0.0, 0.0, 0.10, vref)]
+    level = 0.0
+    for cycle, bit in enumerate(bits):
+        start = cycle * PERIOD
+        vin = 0.10 if cycle < SKIP // 2 else vin_measured if cycle < count - TRAILING else 0.25
+        new = VDD if bit > 0 else 0.0
+        for offset, clock, output in ((0.5 * PERIOD, 0.0, level), (0.5 * PERIOD + 0.1e-9, VDD, level),
+                                      (0.5 * PERIOD + 1.0e-9, VDD, level), (0.5 * PERIOD + 1.2e-9, VDD, new),
+                                      (PERIOD, VDD, new), (PERIOD + 0.1e-9, 0.0, new)):
+            rows.append((start + offset, clock, output, vin, vref))
+        level = new
+    return rows
+
+
+def write_bitstream(folder, rows, names=("time", "v(clk)", "v(bs)", "vin", "vref")):
+    path = HERE / folder
+    path.mkdir(exist_ok=True)
+    lines = [" ".join(names)]
+    lines += [f"{row[0]:.7e} " + " ".join(f"{value:.6g}" for value in row[1:]) for row in rows]
+    (path / "bitstream.dat").write_text("\n".join(lines) + "\n")
+    return path / "bitstream.dat"
+
+
+# SETTLING RECORDS
+EDGE = 100e-9
+EXPECTED = 0.296
+INITIAL = 0.05
+
+
+def settle_time_grid(end):
+    return np.unique(np.concatenate((np.arange(0, EDGE, 5e-9), np.arange(EDGE, EDGE + 60e-9, 0.1e-9),
+                                     np.arange(EDGE + 60e-9, end + 1e-12, 2e-9))))
+
+
+def exponential(time, tau, step, initial=INITIAL):
+    after = np.clip(time - EDGE, 0, None)
+    return initial + step * (1 - np.exp(-after / tau))
+
+
+def write_settle(folder, time, output, notes=None):
+    path = HERE / folder
+    path.mkdir(exist_ok=True)
+    lines = ["time vout"] + [f"{t:.7e} {v:.7e}" for t, v in zip(time, output)]
+    (path / "settle.dat").write_text("\n".join(lines) + "\n")
+    if notes is None:
+        notes = f"edge_ns = {EDGE * 1e9:g}\nexpected_v = {EXPECTED:g}\n"
+    (path / "settle.txt").write_text(notes)
+    return path
+
+
+def main():
+    # BITSTREAM
+    bits = known_bits()
+    rows = bitstream_rows(bits)
+    write_bitstream("bitstream_known", rows)
+    write_bitstream("bitstream_inverted", bitstream_rows([-bit for bit in bits]))
+    write_bitstream("bitstream_truncated", rows[:1 + 6 * 150])
+
+    path = write_bitstream("bitstream_garbled", rows)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace(lines[500].split()[3], "#####")
+    path.write_text("\n".join(lines) + "\n")
+
+    # a run stopped while writing leaves half a row
+    path = write_bitstream("bitstream_cut", rows)
+    path.write_text(path.read_text()[:-40])
+    write_bitstream("bitstream_no_vref", [row[:4] for row in rows], names=("time", "v(clk)", "v(bs)", "vin"))
+
+    # SETTLING
+    time = settle_time_grid(EDGE + 400e-9)
+    write_settle("settle_tau5", time, exponential(time, 5e-9, EXPECTED))
+    write_settle("settle_tau3", time, exponential(time, 3e-9, EXPECTED))
+    write_settle("settle_falling", time, exponential(time, 5e-9, -EXPECTED, initial=0.35),
+                 notes=f"edge_ns = {EDGE * 1e9:g}\nexpected_v = {-EXPECTED:g}\n")
+    write_settle("settle_reversed", time, exponential(time, 5e-9, -EXPECTED))
+    write_settle("settle_flat", time, np.full(len(time), INITIAL))
+    write_settle("settle_half", time, exponential(time, 5e-9, EXPECTED / 2))
+
+    glitch = exponential(time, 3e-9, EXPECTED) + np.interp(time - EDGE, [40e-9, 40.5e-9, 41e-9], [0, 0.01, 0])
+    write_settle("settle_glitch", time, glitch)
+
+    short = settle_time_grid(EDGE + 250e-9)
+    write_settle("settle_truncated", short, exponential(short, 5e-9, EXPECTED))
+
+    path = write_settle("settle_garbled", time, exponential(time, 5e-9, EXPECTED))
+    lines = (path / "settle.dat").read_text().splitlines()
+    lines[300] = lines[300].split()[0] + " nan"
+    (path / "settle.dat").write_text("\n".join(lines) + "\n")
+
+    write_settle("settle_bad_notes", time, exponential(time, 5e-9, EXPECTED),
+                 notes=f"edge_ns = {EDGE * 1e9:g}\nexpected_v =\n")
+
+
+if __name__ == "__main__":
+    main()
