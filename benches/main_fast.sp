@@ -17,7 +17,7 @@ Atrivo whole modulator on transistors, fast mode, 20 start-up and 200 measured c
 set num_threads=1
 save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
-tran 0.1n 13.8u
+tran 0.5n 13.8u
 
 let vin = v(vinp) - v(vinn)
 let vref = v(vrefp) - v(vrefn)

@@ -16,8 +16,8 @@ Rclk clk_src clk 50
 Vmode mode_src 0 {vdd}
 Rmode mode_src mode 1k
 * +-20 mV differential triangle about the 0.30 V input common mode
-Vinp inp_src 0 pwl(0 0.29 1u 0.29 6u 0.31 11u 0.29)
-Vinn inn_src 0 pwl(0 0.31 1u 0.31 6u 0.29 11u 0.31)
+Vinp inp_src 0 pwl(0 0.29 0.5u 0.29 2.5u 0.31 4.5u 0.29)
+Vinn inn_src 0 pwl(0 0.31 0.5u 0.31 2.5u 0.29 4.5u 0.31)
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 
@@ -26,21 +26,27 @@ XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 clockgen
 XBIAS mode ib1 ib2 vcmo vcmi vdd 0 bias
 XOTA1 inp inn outp outn p1 p1b p2 p2b vcmo ib1 vdd 0 ota1
 * ib2 into a diode as OTA2 would load it
-XMLOAD ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLOAD ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LOAD
 * Ci1 in series with Cs1 and the next stage, as the outputs see them in p2
 Clp outp 0 1p
 Cln outn 0 1p
 
+* DC HOLD
+* The CMFB control node sees only capacitors and gates at DC. It is held through 1 GOhm at
+* vbref + (output CM - VCMO), the state that the CMFB capacitors settle to.
+Bc1 c1 0 V = v(ib1) + (v(outp) + v(outn))/2 - v(vcmo)
+Rc1 xota1.ctrl c1 1G
+
 * ANALYSIS
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.2n 11u
+tran 0.2n 4.5u
 let vout = v(outp) - v(outn)
-meas tran tup when vout=0 rise=1 from=1u to=6u
-meas tran tdown when vout=0 fall=1 from=6u to=11u
+meas tran tup when vout=0 rise=1 from=0.5u to=2.5u
+meas tran tdown when vout=0 fall=1 from=2.5u to=4.5u
 let vin = v(inp) - v(inn)
 meas tran vup find vin at=$&tup
 meas tran vdown find vin at=$&tdown

@@ -35,6 +35,21 @@ Rdb db_src db 1k
 * DUT
 .include benches/integrators.inc
 
+* DC HOLDS
+* The summing nodes and the CMFB control nodes see only capacitors and gates at DC, and the operating
+* point fails at ss_cold without a hold. Each is held through 1 GOhm, which passes a few pA against the
+* pC that the switches move each cycle: the summing nodes at VCMI, each control node at
+* vbref + (output CM - VCMO), the state that its CMFB capacitors settle to. An inductive hold stalls the
+* time step.
+Rh1p sum1p vcmi 1G
+Rh1n sum1n vcmi 1G
+Rh2p sum2p vcmi 1G
+Rh2n sum2n vcmi 1G
+Bc1 c1 0 V = v(ib1) + (v(x1p) + v(x1n))/2 - v(vcmo)
+Rc1 xota1.ctrl c1 1G
+Bc2 c2 0 V = v(ib2) + (v(x2p) + v(x2n))/2 - v(vcmo)
+Rc2 xota2.ctrl c2 1G
+
 * ANALYSIS
 .control
 set num_threads=1
@@ -61,7 +76,8 @@ echo "edge_ns = $&edge_ns" > settle.txt
 echo "expected_v = $&expected" >> settle.txt
 set wr_singlescale
 set wr_vecnames
-linearize x1
-wrdata settle.dat x1
+let vout = x1
+linearize vout
+wrdata settle.dat vout
 .endc
 .end

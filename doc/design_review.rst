@@ -83,3 +83,54 @@ First round
      - Final value after 300 ns of held p2; the step must be 0.3 V x A beta / (1 + A beta) within 5 %.
      - settle_fast; the measurement tests (flat, half and reversed steps, truncated and garbled records,
        tau = 5 ns and 3 ns).
+
+Second round
+------------
+
+A second reading of the plan against the specification produced four more cases, worked in numbers but
+not simulated. Each was run as the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The resonator holds a dead band around zero input.
+     - With v alternating, g x2 balances a slow input without a change of sign in x2, so inputs up to about
+       0.0003 FS leave the bitstream unchanged. The ideal loop with 40 dB OTAs (``model/ideal_loop.py``,
+       2^20 steps) gives a bitstream mean of exactly 0 for 0.0001 to 0.0003 FS, and 0.0004 FS with 35 dB OTAs,
+       while the loop without g tracks within 3e-6 FS.
+     - serious
+     - Open. Quantizer-input dither of +-0.1 FS removes the dead band but costs 5 dB of SQNR, and +-0.05 FS
+       removes only part of it. Shaped input dither and an fs/8 square wave leave it in place.
+     - Ideal-loop small-input table; listed as pending (``dither``).
+   * - 11
+     - No bench read the resonator on transistors, so a missing or reversed Cg passes every row.
+     - The ideal loop with 40 dB OTAs gives 73.4 dB SQNR with g = +0.0016, 70.2 dB without g and 66.0 dB with
+       g reversed, while the bitstream mean moves by at most 0.003 FS.
+     - serious
+     - The coefficient bench steps the transistor integrators and reads a1, g, b2 and c2 with their signs.
+       The model takes all four once it is built.
+     - Project rows coef_a1, coef_g, coef_b2, coef_c2; the planted fault that swaps the Cg connections.
+   * - 12
+     - The input switch had no on-resistance target.
+     - A Ron swing of 4 kOhm over a -6 dBFS tone gives HD3 near -72 dBc at 40 kHz with 1 pF, against the
+       -86 dBc budget.
+     - serious
+     - Ron spread of the input gate at most 0.8 kOhm over 0.35 to 0.85 V at ss_cold. The model is to take Ron
+       against voltage, and its test tone is to lie below a third of the band.
+     - Project row vin_ron_spread from the switch bench; model items listed as pending.
+   * - 13
+     - The decimator's 13-bit output code was undefined, and a signed reading wraps at positive full scale.
+     - A sinc3 filter by 16 has a gain of 4096, so a long run of ones reaches +4096, which reads as -4096 in
+       13-bit two's complement.
+     - moderate
+     - The output is signed and saturates at +4095. The bench is to test long runs of ones and zeros
+       against typed-in values.
+     - Listed as pending with the decimator.

@@ -27,7 +27,7 @@ DC_INPUTS = (0.0, 0.3, -0.5, 0.8)
 DC_STEPS = 16384
 SMALL_INPUTS = (0.0001, 0.0002, 0.0003, 0.0004, 0.0005, 0.0006, 0.0008, 0.001, 0.0015, 0.002)
 SMALL_STEPS = 2 ** 20
-DITHERS = (0.01, 0.1)  # FS peak at the quantizer input
+DITHERS = (0.02, 0.05, 0.1)  # FS peak at the quantizer input
 SEED = 20261225
 
 # Sampled kT/C of both Cs1 plates in both phases, 4kT/Cs1 at 85 C, referred to FS = 0.5 V
@@ -103,6 +103,19 @@ def tone_inputs(count):
     return TONE_AMPLITUDE * np.sin(2 * np.pi * bins * n / POINTS)
 
 
+def shaped_dither(steps, columns, peak=0.04):
+    """Binary random sequence through (1 - z^-1)^2, which leaves about 6e-4 of its power in band."""
+    rng = np.random.default_rng(SEED + 1)
+    level = peak * np.where(rng.random((steps + 2, columns)) < 0.5, 1.0, -1.0)
+    return level[2:] - 2 * level[1:-1] + level[:-2]
+
+
+def square_dither(steps, columns, peak=0.05, period=8):
+    """Square wave at fs/8, which the sinc3 decimator by 16 nulls with all its harmonics."""
+    n = np.arange(steps)[:, None]
+    return np.repeat(peak * np.where(n % period < period // 2, 1.0, -1.0), columns, axis=1)
+
+
 def describe(loop):
     resonator = f"g = {loop.resonator:g}" if loop.resonator else "g = 0"
     gain = "ideal" if loop.gain_db is None else f"A = {loop.gain_db:g} dB"
@@ -134,8 +147,10 @@ def main():
     print()
 
     # TONES AT -6 DBFS
+    # g = -0.0016 is the resonator capacitor with its two connections swapped
     variants = [Loop(resonator=0.0), Loop(), Loop(gain_db=40), Loop(gain_db=35),
-                Loop(resonator=0.0, gain_db=40)] + [Loop(gain_db=40, dither=peak) for peak in DITHERS]
+                Loop(resonator=0.0, gain_db=40), Loop(resonator=-G, gain_db=40)]
+    variants += [Loop(gain_db=40, dither=peak) for peak in DITHERS]
     variants.append(Loop(gain_db=40, input_noise=SAMPLING_NOISE))
     loops = [variant for variant in variants for _ in TONE_BINS]
     bits, peak1, peak2 = simulate(loops, tone_inputs(len(variants)), LEAD_IN + POINTS)
@@ -181,6 +196,26 @@ def main():
         for k, u in enumerate(SMALL_INPUTS):
             mean = means[index * len(SMALL_INPUTS) + k]
             print(f"    {u:8.4f} {mean:10.6f} {mean - u:+10.6f}")
+    print()
+
+    # DITHER IN THE INPUT
+    # Neither of these reaches the quantizer as a random level, so neither breaks the period-2 cycle.
+    shapes = {"second-order shaped binary dither +-0.04 FS": shaped_dither,
+              "square wave at fs/8, +-0.05 FS": square_dither}
+    print("Dither added to the input, g = 0.0016, A = 40 dB: SQNR at -6 dBFS, and the bitstream mean "
+          f"over {SMALL_STEPS} steps for small DC inputs")
+    for name, shape in shapes.items():
+        steps = LEAD_IN + POINTS
+        columns = len(TONE_BINS)
+        bits, _, _ = simulate([Loop(gain_db=40)] * columns, tone_inputs(1) + shape(steps, columns), steps)
+        sqnr = [analyse(bits[LEAD_IN:, k], OSR, "hann", signal_bin=TONE_BINS[k])["sndr_db"]
+                for k in range(columns)]
+        inputs = np.array(SMALL_INPUTS[:4])
+        steps = LEAD_IN + SMALL_STEPS
+        bits, _, _ = simulate([Loop(gain_db=40)] * len(inputs),
+                              inputs[None, :] + shape(steps, len(inputs)), steps)
+        means = " ".join(f"{u:g}: {mean:.6f}" for u, mean in zip(inputs, np.mean(bits[LEAD_IN:], axis=0)))
+        print(f"  {name:46s} SQNR {np.mean(sqnr):6.2f} dB   {means}")
     print()
     print(f"run time {time.time() - started:.1f} s, seed {SEED}")
 
