@@ -9,7 +9,7 @@ INPUTS := 0,0.3,-0.5
 
 # WHOLE MODULATOR AT TYPICAL
 typ:
-	$(SIGNOFF) sim $(CONFIG) typ_$(MODE) --corner tt --at uin=$(INPUTS)
+	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
 
 # OVER CORNERS AND MISMATCH
 corners:

@@ -85,7 +85,11 @@ XA vdd mode vrefp_a vrefn_a vinp_a vinn_a d db p1 p1b p1d p1db p2 p2b p2d p2db x
 XB vdd mode vrefp_b vrefn_b vinp_b vinn_b d db p1 p1b p1d p1db p2 p2b p2d p2db x1p_b x1n_b
 + sum1p_b sum1n_b g1p_b g1n_b net_plain
 
-* loop breaks, Middlebrook double injection at the OTA1 gates
+* LOAD
+* the switched-capacitor network and the comparator load sit inside each network
+
+* LOOP BREAK
+* Middlebrook double injection at the OTA1 gates
 Vjpa g1p_a sum1n_a dc 0 ac 0.5
 Vjna g1n_a sum1p_a dc 0 ac 0.5 180
 Ijpa 0 g1p_a dc 0 ac 0

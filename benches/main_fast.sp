@@ -17,6 +17,10 @@ Atrivo whole modulator on transistors, fast mode, 20 start-up and 200 measured c
 set num_threads=1
 save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
++ v(xdut.xsc.b2p) v(xdut.xsc.b2n)
+* The plain operating point search fails at ss_cold, so ngspice finds it by a transient with the
+* supplies ramped over 2 us (optran); the 20 start-up cycles then run from that operating point.
+optran 0 0 0 10n 6u 2u
 tran 0.5n 13.8u
 
 let vin = v(vinp) - v(vinn)
@@ -29,12 +33,31 @@ wrdata bitstream.dat v(clk) v(bs) vin vref
 wrdata states.dat v(clk) v(xdut.p1) v(xdut.p2) x1 x2 v(bs)
 
 * power over the 200 measured cycles
-meas tran isup avg i(vsup) from=1.25u to=13.75u
+let psup = -i(vsup)*v(vsup)
+meas tran psupply avg psup from=1.25u to=13.75u
 meas tran irefp avg i(vrp) from=1.25u to=13.75u
 meas tran irefn avg i(vrn) from=1.25u to=13.75u
-let power_mw = -isup*v(vsup)[0]*1e3
+let power_mw = psupply*1e3
 let pref_mw = -(irefp*0.85 + irefn*0.35)*1e3
 echo "power_mw = $&power_mw"
 echo "pref_mw = $&pref_mw"
+
+* Cs2 sample error: differential bottom-plate voltage minus x1 as the top plate opens (p1 falls), every
+* tenth measured cycle. The common-mode part is top-plate charge injection, which the differential path rejects.
+let e2 = v(xdut.xsc.b2p) - v(xdut.xsc.b2n) - x1
+let half = v(vsup)[0]/2
+let worst = 0
+let cycle = 30
+while cycle <= 220
+  meas tran topen when v(xdut.p1)=$&half fall=$&cycle
+  let before = topen - 0.1n
+  meas tran sample find e2 at=$&before
+  if abs(sample) > worst
+    let worst = abs(sample)
+  end
+  let cycle = cycle + 10
+end
+let cs2_error_mv = worst*1e3
+echo "cs2_error_mv = $&cs2_error_mv"
 .endc
 .end

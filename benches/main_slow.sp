@@ -17,6 +17,9 @@ Atrivo whole modulator on transistors, slow mode, 20 start-up and 200 measured c
 set num_threads=1
 save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
+* The plain operating point search fails in slow mode, so ngspice finds it by a transient with the
+* supplies ramped over 2 us (optran); the 20 start-up cycles then run from that operating point.
+optran 0 0 0 10n 6u 2u
 tran 2n 110.4u
 
 let vin = v(vinp) - v(vinn)
@@ -29,10 +32,11 @@ wrdata bitstream.dat v(clk) v(bs) vin vref
 wrdata states.dat v(clk) v(xdut.p1) v(xdut.p2) x1 x2 v(bs)
 
 * power over the 200 measured cycles
-meas tran isup avg i(vsup) from=10u to=110u
+let psup = -i(vsup)*v(vsup)
+meas tran psupply avg psup from=10u to=110u
 meas tran irefp avg i(vrp) from=10u to=110u
 meas tran irefn avg i(vrn) from=10u to=110u
-let power_mw = -isup*v(vsup)[0]*1e3
+let power_mw = psupply*1e3
 let pref_mw = -(irefp*0.85 + irefn*0.35)*1e3
 echo "power_mw = $&power_mw"
 echo "pref_mw = $&pref_mw"

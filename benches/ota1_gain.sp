@@ -54,6 +54,11 @@ Rc1 xota1.ctrl c1 1G
 Bc2 c2 0 V = v(ib2) + (v(x2p) + v(x2n))/2 - v(vcmo)
 Rc2 xota2.ctrl c2 1G
 
+* START
+* The operating point search starts OTA1 near its working point. From the default start it fails at
+* ss_cold with the 18 x IB1 tail, and the nodeset does not move the solution.
+.nodeset v(xota1.drain1)=0.42 v(xota1.drain2)=0.42 v(xota1.gate1)=0.42 v(xota1.gate2)=0.42 v(xota1.tail)=0.75
+
 * ANALYSIS
 .control
 set num_threads=1

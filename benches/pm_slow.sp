@@ -40,6 +40,9 @@ XSC vinp vinn vrefp vrefn vcmi vcmo sum1p sum1n x1p x1n sum2p sum2n x2p x2n
 XOTA1 g1p g1n x1p x1n p1 p1b p2 p2b vcmo ib1 vdd 0 ota1
 XOTA2 sum2n sum2p x2p x2n p1 p1b p2 p2b vcmo ib2 vdd 0 ota2
 XDAC d db p2d dp dpb dn dnb vdd 0 dacdrv
+
+* LOAD
+* the comparator on x2; the switched capacitors are in the DUT
 Ccmpp x2p 0 20f
 Ccmpn x2n 0 20f
 

@@ -7,13 +7,13 @@ Atrivo stability: OTA2 differential loops and both common-mode loops, both phase
 .include ip/dacdrv.sp
 .include ip/scint.sp
 
-* The clocked integrators give the end-of-p2 level of every node that floats at DC. Three
-* fixtures per phase then hold the switches static at those levels. A breaks the OTA2 loop at
-* its gates (voltage and current injection) and drives each ctrl from a source. B copies A's
-* inputs and outputs onto a second pair of OTAs, so its free ctrl is the return of the CM loop
-* broken at ctrl. C keeps every loop closed for the kick transients.
-.param tclk=62.5n fast=1
-
+* One clocked transient runs the integrators in fast mode and then in slow mode, and gives
+* the end-of-p2 level of every node that floats at DC in each mode. Three fixtures per phase
+* then hold the switches static at those levels. A breaks the OTA2 loop at its gates (voltage
+* and current injection) and drives each ctrl from a source. B copies A's inputs and outputs
+* onto a second pair of OTAs, so its free ctrl is the return of the CM loop broken at ctrl. C
+* keeps every loop closed for the kick transients.
+.param tclk=62.5n tslow=500n tmode=1.0625u
 * SUPPLIES
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
@@ -25,14 +25,19 @@ Vip vip_src 0 0.6
 Rip vip_src vinp 50
 Vim vim_src 0 0.6
 Rim vim_src vinn 50
-Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
+* 17 fast cycles, then MODE falls at a p2 start and the slow clock takes over
+Vclks clk_src clk_mid pulse(0 {vdd} {tmode + tslow/2} 100p 100p {tslow/2 - 100p} {tslow})
+Vclkf clk_mid 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk} 17)
 Rclk clk_src clk 50
-Vmode mode_src 0 {fast*vdd}
+Vmode mode_src 0 pwl(0 {vdd} {tmode} {vdd} {tmode + 100p} 0)
 Rmode mode_src mode 1k
-* v = -1 +1 +1 -1 repeated keeps x1 and x2 bounded with u = 0
-Vd d_src 0 pulse(0 {vdd} {1.75*tclk} 100p 100p {2*tclk - 100p} {4*tclk})
+* v = -1 -1 +1 +1 repeated keeps x1 and x2 bounded with u = 0. D moves in mid-p1, and the
+* pattern runs on across the mode change.
+Vds d_src d_mid pulse(0 {vdd} {tmode + 0.75*tslow} 100p 100p {2*tslow - 100p} {4*tslow})
+Vdf d_mid 0 pulse(0 {vdd} {1.75*tclk} 100p 100p {2*tclk - 100p} {4*tclk} 4)
 Rd d_src d 1k
-Vdb db_src 0 pulse({vdd} 0 {1.75*tclk} 100p 100p {2*tclk - 100p} {4*tclk})
+Vdbs db_src db_mid pulse(0 {-vdd} {tmode + 0.75*tslow} 100p 100p {2*tslow - 100p} {4*tslow})
+Vdbf db_mid 0 pulse({vdd} 0 {1.75*tclk} 100p 100p {2*tclk - 100p} {4*tclk} 4)
 Rdb db_src db 1k
 
 * DUT
@@ -54,18 +59,12 @@ Vfib1 fib1 0 0.7
 Vfib2 fib2 0 0.7
 Vct1 ct1 0 0.7 $ ctrl of OTA1 at the transient level
 Vct2 ct2 0 0.7
-Vhs1p1 hs1p1 0 0.3 $ hold levels, phase 1 fixtures
-Vhs1n1 hs1n1 0 0.3
-Vhs2p1 hs2p1 0 0.3
-Vhs2n1 hs2n1 0 0.3
-Vhc11 hc11 0 0.7
-Vhc21 hc21 0 0.7
-Vhs1p2 hs1p2 0 0.3 $ hold levels, phase 2 fixtures
-Vhs1n2 hs1n2 0 0.3
-Vhs2p2 hs2p2 0 0.3
-Vhs2n2 hs2n2 0 0.3
-Vhc12 hc12 0 0.7
-Vhc22 hc22 0 0.7
+Vfx1t fx1t 0 {vdd/2} $ output CM of each OTA at the transient level
+Vfx2t fx2t 0 {vdd/2}
+Vhs1p hs1p 0 0.3 $ summing-node levels
+Vhs1n hs1n 0 0.3
+Vhs2p hs2p 0 0.3
+Vhs2n hs2n 0 0.3
 
 * Both integrators with the switches held in phase ph (1 or 2), D = 1 in p2, u = 0
 .subckt network vdd vcmo vcmi sum1p sum1n x1p x1n sum2p sum2n x2p x2n p1 p1b p2 p2b ph=2
@@ -91,15 +90,37 @@ Ccmpp x2p 0 20f
 Ccmpn x2n 0 20f
 .ends network
 
-* Floating-node holds, 100 GOhm to a level that is trimmed in the control section until the
-* node sits at its transient value: switch junction leakage of a few pA through 100 GOhm would
-* otherwise move a summing node by 0.4 V and rail the outputs.
+* FLOATING-NODE HOLDS
+* In the AC fixtures each summing node and ctrl goes to its transient level through 100 H, a
+* short at DC and above 60 MOhm from 100 kHz up, far above the nodes' own impedance there. A
+* 100 GOhm resistor cannot hold these nodes: a few pA of switch junction and gate leakage through
+* it move a summing node by about 0.45 V, turn the input pair off and rail the outputs.
+* A transient with the 100 H holds alone stops with a too small timestep, so a 1 kOhm pin across
+* each hold keeps the fixture nodes at their levels in every transient, and is raised to 1 TOhm
+* for the fixture operating point and the AC analyses. The kick fixture holds with 100 MOhm,
+* far slower than its loops (printed kick CM levels show any leakage shift).
 .subckt holds s1p s1n s2p s2n hs1p hs1n hs2p hs2n
-R1p s1p hs1p 100G
-R1n s1n hs1n 100G
-R2p s2p hs2p 100G
-R2n s2n hs2n 100G
+L1p s1p hs1p 100
+L1n s1n hs1n 100
+L2p s2p hs2p 100
+L2n s2n hs2n 100
+R1p s1p hs1p 1k
+R1n s1n hs1n 1k
+R2p s2p hs2p 1k
+R2n s2n hs2n 1k
 .ends holds
+
+.subckt holdr s1p s1n s2p s2n hs1p hs1n hs2p hs2n
+R1p s1p hs1p 1k
+R1n s1n hs1n 1k
+R2p s2p hs2p 1k
+R2n s2n hs2n 1k
+.ends holdr
+
+* With the switches static each fixture OTA has its output CM at a high-impedance node, so the
+* transient's ctrl level alone leaves it near a rail at some corners. A DC-only servo (a 1 F
+* sense node) moves each fixture ctrl off the transient level by the output CM error. The 1 F
+* node does not move in the AC analyses and the kick transients, so there the servo is a fixed level.
 
 * FIXTURE A, PHASE 1
 XNA1 vfd fcmo fcmi a1s1p a1s1n a1x1p a1x1n a1s2p a1s2n a1x2p a1x2n a1p1 a1p1b a1p2 a1p2b network ph=1
@@ -109,9 +130,17 @@ Vxp1 a1g2p a1s2n dc 0 ac 0
 Vxn1 a1g2n a1s2p dc 0 ac 0
 Ixp1 0 a1s2n dc 0 ac 0
 Ixn1 0 a1s2p dc 0 ac 0
-XHA1 a1s1p a1s1n a1s2p a1s2n hs1p1 hs1n1 hs2p1 hs2n1 holds
-Vt1p1 xa1p1.ctrl ct1 dc 0 ac 0
-Vt2p1 xa2p1.ctrl ct2 dc 0 ac 0
+XHA1 a1s1p a1s1n a1s2p a1s2n hs1p hs1n hs2p hs2n holds
+Vt1p1 xa1p1.ctrl sa1c1 dc 0 ac 0
+Esa1c1 sa1c1 ct1 ma1c1 fx1t 1
+Rma1c1p a1x1p ma1c1 100Meg
+Rma1c1n a1x1n ma1c1 100Meg
+Cma1c1 ma1c1 0 1
+Vt2p1 xa2p1.ctrl sa1c2 dc 0 ac 0
+Esa1c2 sa1c2 ct2 ma1c2 fx2t 1
+Rma1c2p a1x2p ma1c2 100Meg
+Rma1c2n a1x2n ma1c2 100Meg
+Cma1c2 ma1c2 0 1
 
 * FIXTURE A, PHASE 2
 XNA2 vfd fcmo fcmi a2s1p a2s1n a2x1p a2x1n a2s2p a2s2n a2x2p a2x2n a2p1 a2p1b a2p2 a2p2b network ph=2
@@ -121,9 +150,17 @@ Vxp2 a2g2p a2s2n dc 0 ac 0
 Vxn2 a2g2n a2s2p dc 0 ac 0
 Ixp2 0 a2s2n dc 0 ac 0
 Ixn2 0 a2s2p dc 0 ac 0
-XHA2 a2s1p a2s1n a2s2p a2s2n hs1p2 hs1n2 hs2p2 hs2n2 holds
-Vt1p2 xa1p2.ctrl ct1 dc 0 ac 0
-Vt2p2 xa2p2.ctrl ct2 dc 0 ac 0
+XHA2 a2s1p a2s1n a2s2p a2s2n hs1p hs1n hs2p hs2n holds
+Vt1p2 xa1p2.ctrl sa2c1 dc 0 ac 0
+Esa2c1 sa2c1 ct1 ma2c1 fx1t 1
+Rma2c1p a2x1p ma2c1 100Meg
+Rma2c1n a2x1n ma2c1 100Meg
+Cma2c1 ma2c1 0 1
+Vt2p2 xa2p2.ctrl sa2c2 dc 0 ac 0
+Esa2c2 sa2c2 ct2 ma2c2 fx2t 1
+Rma2c2p a2x2p ma2c2 100Meg
+Rma2c2n a2x2n ma2c2 100Meg
+Cma2c2 ma2c2 0 1
 
 * FIXTURE B, BOTH PHASES
 XB1P1 b1i1p b1i1n b1o1p b1o1n a1p1 a1p1b a1p2 a1p2b fcmo fib1 vfd 0 ota1
@@ -131,49 +168,72 @@ Eb1i1p b1i1p 0 a1s1n 0 1
 Eb1i1n b1i1n 0 a1s1p 0 1
 Eb1o1p b1o1p 0 a1x1p 0 1
 Eb1o1n b1o1n 0 a1x1n 0 1
-Rb1c1 xb1p1.ctrl hc11 100G
+Lb1c1 xb1p1.ctrl sa1c1 100
+Rb1c1 xb1p1.ctrl sa1c1 1k
 XB2P1 b1i2p b1i2n b1o2p b1o2n a1p1 a1p1b a1p2 a1p2b fcmo fib2 vfd 0 ota2
 Eb1i2p b1i2p 0 a1g2p 0 1
 Eb1i2n b1i2n 0 a1g2n 0 1
 Eb1o2p b1o2p 0 a1x2p 0 1
 Eb1o2n b1o2n 0 a1x2n 0 1
-Rb1c2 xb2p1.ctrl hc21 100G
+Lb1c2 xb2p1.ctrl sa1c2 100
+Rb1c2 xb2p1.ctrl sa1c2 1k
 XB1P2 b2i1p b2i1n b2o1p b2o1n a2p1 a2p1b a2p2 a2p2b fcmo fib1 vfd 0 ota1
 Eb2i1p b2i1p 0 a2s1n 0 1
 Eb2i1n b2i1n 0 a2s1p 0 1
 Eb2o1p b2o1p 0 a2x1p 0 1
 Eb2o1n b2o1n 0 a2x1n 0 1
-Rb2c1 xb1p2.ctrl hc12 100G
+Lb2c1 xb1p2.ctrl sa2c1 100
+Rb2c1 xb1p2.ctrl sa2c1 1k
 XB2P2 b2i2p b2i2n b2o2p b2o2n a2p1 a2p1b a2p2 a2p2b fcmo fib2 vfd 0 ota2
 Eb2i2p b2i2p 0 a2g2p 0 1
 Eb2i2n b2i2n 0 a2g2n 0 1
 Eb2o2p b2o2p 0 a2x2p 0 1
 Eb2o2n b2o2n 0 a2x2n 0 1
-Rb2c2 xb2p2.ctrl hc22 100G
+Lb2c2 xb2p2.ctrl sa2c2 100
+Rb2c2 xb2p2.ctrl sa2c2 1k
 
 * FIXTURE C, KICKS
-* A 1 mV step a side at the OTA2 gates at 20 ns, then 2 fF of charge step into each ctrl at 420 ns
-Vkick kick 0 pulse(0 {vdd} 420n 100p 100p 1 2)
+* A 1 mV step a side at the OTA2 gates at 20 ns, then a 0.5 uA step into each output at 420 ns
 XNC1 vfd fcmo fcmi c1s1p c1s1n c1x1p c1x1n c1s2p c1s2n c1x2p c1x2n c1p1 c1p1b c1p2 c1p2b network ph=1
 XC1P1 c1s1n c1s1p c1x1p c1x1n c1p1 c1p1b c1p2 c1p2b fcmo fib1 vfd 0 ota1
 XC2P1 c1g2p c1g2n c1x2p c1x2n c1p1 c1p1b c1p2 c1p2b fcmo fib2 vfd 0 ota2
 Vkp1 c1g2p c1s2n pulse(0 1m 20n 100p 100p 1 2)
 Vkn1 c1g2n c1s2p pulse(0 -1m 20n 100p 100p 1 2)
-XHC1 c1s1p c1s1n c1s2p c1s2n hs1p1 hs1n1 hs2p1 hs2n1 holds
-Rc1c1 xc1p1.ctrl hc11 100G
-Rc1c2 xc2p1.ctrl hc21 100G
-Ck11 kick xc1p1.ctrl 2f
-Ck21 kick xc2p1.ctrl 2f
+XHC1 c1s1p c1s1n c1s2p c1s2n hs1p hs1n hs2p hs2n holdr
+Rc1c1 xc1p1.ctrl sc1c1 1k
+Esc1c1 sc1c1 ct1 mc1c1 fx1t 1
+Rmc1c1p c1x1p mc1c1 100Meg
+Rmc1c1n c1x1n mc1c1 100Meg
+Cmc1c1 mc1c1 0 1
+Rc1c2 xc2p1.ctrl sc1c2 1k
+Esc1c2 sc1c2 ct2 mc1c2 fx2t 1
+Rmc1c2p c1x2p mc1c2 100Meg
+Rmc1c2n c1x2n mc1c2 100Meg
+Cmc1c2 mc1c2 0 1
+Ik1p1 0 c1x1p pulse(0 0.5u 420n 100p 100p 1 2)
+Ik1n1 0 c1x1n pulse(0 0.5u 420n 100p 100p 1 2)
+Ik2p1 0 c1x2p pulse(0 0.5u 420n 100p 100p 1 2)
+Ik2n1 0 c1x2n pulse(0 0.5u 420n 100p 100p 1 2)
 XNC2 vfd fcmo fcmi c2s1p c2s1n c2x1p c2x1n c2s2p c2s2n c2x2p c2x2n c2p1 c2p1b c2p2 c2p2b network ph=2
 XC1P2 c2s1n c2s1p c2x1p c2x1n c2p1 c2p1b c2p2 c2p2b fcmo fib1 vfd 0 ota1
 XC2P2 c2g2p c2g2n c2x2p c2x2n c2p1 c2p1b c2p2 c2p2b fcmo fib2 vfd 0 ota2
 Vkp2 c2g2p c2s2n pulse(0 1m 20n 100p 100p 1 2)
 Vkn2 c2g2n c2s2p pulse(0 -1m 20n 100p 100p 1 2)
-XHC2 c2s1p c2s1n c2s2p c2s2n hs1p2 hs1n2 hs2p2 hs2n2 holds
-Rc2c1 xc1p2.ctrl hc12 100G
-Rc2c2 xc2p2.ctrl hc22 100G
-Ck12 kick xc1p2.ctrl 2f
-Ck22 kick xc2p2.ctrl 2f
+XHC2 c2s1p c2s1n c2s2p c2s2n hs1p hs1n hs2p hs2n holdr
+Rc2c1 xc1p2.ctrl sc2c1 1k
+Esc2c1 sc2c1 ct1 mc2c1 fx1t 1
+Rmc2c1p c2x1p mc2c1 100Meg
+Rmc2c1n c2x1n mc2c1 100Meg
+Cmc2c1 mc2c1 0 1
+Rc2c2 xc2p2.ctrl sc2c2 1k
+Esc2c2 sc2c2 ct2 mc2c2 fx2t 1
+Rmc2c2p c2x2p mc2c2 100Meg
+Rmc2c2n c2x2n mc2c2 100Meg
+Cmc2c2 mc2c2 0 1
+Ik1p2 0 c2x1p pulse(0 0.5u 420n 100p 100p 1 2)
+Ik1n2 0 c2x1n pulse(0 0.5u 420n 100p 100p 1 2)
+Ik2p2 0 c2x2p pulse(0 0.5u 420n 100p 100p 1 2)
+Ik2n2 0 c2x2n pulse(0 0.5u 420n 100p 100p 1 2)
 
 * ANALYSIS
 .control
@@ -187,27 +247,38 @@ save v(vsup) v(sum1p) v(sum1n) v(sum2p) v(sum2n) v(x1p) v(x1n) v(x2p) v(x2n) v(x
 + v(a2s1p) v(a2s1n) v(a2x1p) v(a2x1n) v(a2x2p) v(a2x2n)
 + v(c1x1p) v(c1x1n) v(c1x2p) v(c1x2n) v(c2x1p) v(c2x1n) v(c2x2p) v(c2x2n)
 + v(xc1p2.ctrl) v(xc2p2.ctrl) v(xc1p1.ctrl) v(xc2p1.ctrl)
-+ v(c1s1p) v(c1s1n) v(c1s2p) v(c1s2n) v(c2s1p) v(c2s1n) v(c2s2p) v(c2s2n)
+
+* CLOCKED INTEGRATORS, FAST THEN SLOW
+tran 0.5n 7.3125u
+set tplot = $curplot
+
+* RELEASE THE FIXTURE PINS
+foreach hold xhc1 xhc2
+  foreach pin r1p r1n r2p r2n
+    alter @r.{$hold}.{$pin}[resistance] = 100e6
+  end
+end
+foreach pin rc1c1 rc1c2 rc2c1 rc2c2
+  alter @{$pin}[resistance] = 100e6
+end
+set rab = 1e12
+
 set ota2min = 999
 set cm1min = 999
 set cm2min = 999
-let pass = 0
-while pass < 2
+set passv = 0
+repeat 2
 
-* CLOCKED INTEGRATORS
-  if pass = 0
+* LEVELS AT THE END OF EACH MODE
+  setplot $tplot
+  if $passv = 0
     set md = fast
-    tran 0.5n 1.031u
     let tend = 16.5*62.5n - 1n
     let tearly = 12.5*62.5n - 1n
   else
     set md = slow
-    alterparam tclk=500n
-    alterparam fast=0
-    reset
-    tran 2n 6.25u
-    let tend = 12.5*500n - 1n
-    let tearly = 8.5*500n - 1n
+    let tend = 1.0625u + 12.5*500n - 1n
+    let tearly = 1.0625u + 8.5*500n - 1n
   end
   meas tran sum1p_t find v(sum1p) at=$&tend
   meas tran sum1n_t find v(sum1n) at=$&tend
@@ -243,104 +314,38 @@ while pass < 2
   echo "vcmi_$md = $&vcmi_t"
 
 * FIXTURES AT THE TRANSIENT LEVELS
+* The integrators are unpowered and unclocked from here on. Every stimulus keeps its level at
+* time zero (DB and MODE high), because the fixture operating point fails at ss_cold with DB and
+* MODE low on the unpowered integrators.
   meas tran vdd_t find v(vsup) at=$&tend
   alter vsup dc = 0
   alter vfix dc = $&vdd_t
-  alter @vclk[pulse] = [ 0 0 0 100p 100p 1 2 ]
-  alter @vd[pulse] = [ 0 0 0 100p 100p 1 2 ]
-  alter @vdb[pulse] = [ 0 0 0 100p 100p 1 2 ]
+  alter @vmode[pwl] = [ 0 $&vdd_t 1 $&vdd_t ]
+  foreach stim vclks vclkf vds vdf vdbs
+    alter @{$stim}[pulse] = [ 0 0 0 100p 100p 1 2 ]
+  end
+  alter @vdbf[pulse] = [ $&vdd_t $&vdd_t 0 100p 100p 1 2 ]
   alter vfcmo dc = $&vcmo_t
   alter vfcmi dc = $&vcmi_t
   alter vfib1 dc = $&ib1_t
   alter vfib2 dc = $&ib2_t
   alter vct1 dc = $&ctrl1_t
   alter vct2 dc = $&ctrl2_t
-  set tplot = $curplot
-  setplot const
-  let h = vector(12)
-  let target = vector(12)
-  let err = vector(12)
-  setplot $tplot
-  let h[0] = sum1p_t
-  let target[0] = sum1p_t
-  let h[1] = sum1n_t
-  let target[1] = sum1n_t
-  let h[2] = sum2p_t
-  let target[2] = sum2p_t
-  let h[3] = sum2n_t
-  let target[3] = sum2n_t
-  let h[4] = ctrl1_t
-  let target[4] = ctrl1_t
-  let h[5] = ctrl2_t
-  let target[5] = ctrl2_t
-  let h[6] = sum1p_t
-  let target[6] = sum1p_t
-  let h[7] = sum1n_t
-  let target[7] = sum1n_t
-  let h[8] = sum2p_t
-  let target[8] = sum2p_t
-  let h[9] = sum2n_t
-  let target[9] = sum2n_t
-  let h[10] = ctrl1_t
-  let target[10] = ctrl1_t
-  let h[11] = ctrl2_t
-  let target[11] = ctrl2_t
-
-* HOLD TRIM
-* Each operating point moves every hold level by its node's error, which removes the leakage drop
-  repeat 5
-    let hv = h[0]
-    alter vhs1p1 dc = $&hv
-    let hv = h[1]
-    alter vhs1n1 dc = $&hv
-    let hv = h[2]
-    alter vhs2p1 dc = $&hv
-    let hv = h[3]
-    alter vhs2n1 dc = $&hv
-    let hv = h[4]
-    alter vhc11 dc = $&hv
-    let hv = h[5]
-    alter vhc21 dc = $&hv
-    let hv = h[6]
-    alter vhs1p2 dc = $&hv
-    let hv = h[7]
-    alter vhs1n2 dc = $&hv
-    let hv = h[8]
-    alter vhs2p2 dc = $&hv
-    let hv = h[9]
-    alter vhs2n2 dc = $&hv
-    let hv = h[10]
-    alter vhc12 dc = $&hv
-    let hv = h[11]
-    alter vhc22 dc = $&hv
-    op
-    let err[0] = v(c1s1p) - target[0]
-    let h[0] = h[0] - err[0]
-    let err[1] = v(c1s1n) - target[1]
-    let h[1] = h[1] - err[1]
-    let err[2] = v(c1s2p) - target[2]
-    let h[2] = h[2] - err[2]
-    let err[3] = v(c1s2n) - target[3]
-    let h[3] = h[3] - err[3]
-    let err[4] = v(xc1p1.ctrl) - target[4]
-    let h[4] = h[4] - err[4]
-    let err[5] = v(xc2p1.ctrl) - target[5]
-    let h[5] = h[5] - err[5]
-    let err[6] = v(c2s1p) - target[6]
-    let h[6] = h[6] - err[6]
-    let err[7] = v(c2s1n) - target[7]
-    let h[7] = h[7] - err[7]
-    let err[8] = v(c2s2p) - target[8]
-    let h[8] = h[8] - err[8]
-    let err[9] = v(c2s2n) - target[9]
-    let h[9] = h[9] - err[9]
-    let err[10] = v(xc1p2.ctrl) - target[10]
-    let h[10] = h[10] - err[10]
-    let err[11] = v(xc2p2.ctrl) - target[11]
-    let h[11] = h[11] - err[11]
+  alter vfx1t dc = $&x1_cm
+  alter vfx2t dc = $&x2_cm
+  alter vhs1p dc = $&sum1p_t
+  alter vhs1n dc = $&sum1n_t
+  alter vhs2p dc = $&sum2p_t
+  alter vhs2n dc = $&sum2n_t
+  foreach hold xha1 xha2
+    foreach pin r1p r1n r2p r2n
+      alter @r.{$hold}.{$pin}[resistance] = $rab
+    end
   end
-  let hold_err_mv = 1000*vecmax(abs(err))
-  echo "hold_error_mv_$md = $&hold_err_mv"
+  foreach pin rb1c1 rb1c2 rb2c1 rb2c2
+    alter @{$pin}[resistance] = $rab
+  end
+  op
   let fs2_cm = (v(a2s2p) + v(a2s2n))/2
   let fs1_cm = (v(a2s1p) + v(a2s1n))/2
   let fx1_cm = (v(a2x1p) + v(a2x1n))/2
@@ -363,7 +368,7 @@ while pass < 2
   alter @vxn1[acmag] = -0.5
   alter @vxp2[acmag] = 0.5
   alter @vxn2[acmag] = -0.5
-  ac dec 20 10k 3g
+  ac dec 20 100k 3g
   let tv1 = -(v(a1s2n) - v(a1s2p))/(v(a1g2p) - v(a1g2n))
   let tv2 = -(v(a2s2n) - v(a2s2p))/(v(a2g2p) - v(a2g2n))
   set vplot = $curplot
@@ -377,7 +382,7 @@ while pass < 2
   alter @ixn1[acmag] = -0.5
   alter @ixp2[acmag] = 0.5
   alter @ixn2[acmag] = -0.5
-  ac dec 20 10k 3g
+  ac dec 20 100k 3g
   alter @ixp1[acmag] = 0
   alter @ixn1[acmag] = 0
   alter @ixp2[acmag] = 0
@@ -403,7 +408,7 @@ while pass < 2
     let fu = 0
     let ph = 0
     let a0 = 0
-    meas ac a0 find tdb at=10k
+    meas ac a0 find tdb at=100k
     meas ac fu when tdb=0 fall=1
     meas ac ph find tph at=$&fu
     let pm = 0
@@ -424,26 +429,23 @@ while pass < 2
 
 * COMMON-MODE LOOPS, BROKEN AT CTRL
 * T = -v(B ctrl)/v(A ctrl), one OTA driven at a time
-  set cplot = $curplot
-  setplot const
-  let ota = 1
-  setplot $cplot
-  while ota < 3
-    if ota = 1
+  set otav = 1
+  repeat 2
+    if $otav = 1
       alter @vt1p1[acmag] = 1
       alter @vt1p2[acmag] = 1
     else
       alter @vt2p1[acmag] = 1
       alter @vt2p2[acmag] = 1
     end
-    ac dec 20 10k 3g
+    ac dec 20 100k 3g
     alter @vt1p1[acmag] = 0
     alter @vt1p2[acmag] = 0
     alter @vt2p1[acmag] = 0
     alter @vt2p2[acmag] = 0
     let k = 1
     while k < 3
-      if ota = 1
+      if $otav = 1
         if k = 1
           let tc = -v(xb1p1.ctrl)/v(xa1p1.ctrl)
         else
@@ -461,7 +463,7 @@ while pass < 2
       let fu = 0
       let ph = 0
       let a0 = 0
-      meas ac a0 find tdb at=10k
+      meas ac a0 find tdb at=100k
       meas ac fu when tdb=0 fall=1
       meas ac ph find tph at=$&fu
       let pm = 0
@@ -469,12 +471,11 @@ while pass < 2
         let pm = 180 + ph
       end
       let fu_mhz = fu/1e6
-      set lname = "cm$&ota"
-      set lname = "{$lname}_p$&k"
+      set lname = "cm{$otav}_p$&k"
       echo "{$lname}_pm_deg_$md = $&pm"
       echo "{$lname}_ugf_mhz_$md = $&fu_mhz"
       echo "{$lname}_loop_db_$md = $&a0"
-      if ota = 1
+      if $otav = 1
         let mn = $cm1min
         if pm < mn
           set cm1min = "$&pm"
@@ -487,11 +488,25 @@ while pass < 2
       end
       let k = k + 1
     end
-    let ota[0] = ota[0] + 1
+    let tmp = $otav + 1
+    set otav = "$&tmp"
   end
 
 * KICKS
+* fixtures A and B go back on their pins, which the kick transient needs to start
+  foreach hold xha1 xha2
+    foreach pin r1p r1n r2p r2n
+      alter @r.{$hold}.{$pin}[resistance] = 1k
+    end
+  end
+  foreach pin rb1c1 rb1c2 rb2c1 rb2c2
+    alter @{$pin}[resistance] = 1k
+  end
   tran 0.2n 0.83u
+  let kx1_cm = (v(c2x1p)[0] + v(c2x1n)[0])/2
+  let kx2_cm = (v(c2x2p)[0] + v(c2x2n)[0])/2
+  echo "kick_x1_cm_$md = $&kx1_cm"
+  echo "kick_x2_cm_$md = $&kx2_cm"
   let k = 1
   while k < 3
     if k = 1
@@ -529,15 +544,14 @@ while pass < 2
       let ovs = 100*(emax - 1)
       let unds = 100*(0 - emin)
       let step_mv = 1000*(sf - s0)
-      let tlo = 0
-      let thi = 0
-      meas tran tlo when e=0.99 cross=last from=$&tstart to=$&tf
-      meas tran thi when e=1.01 cross=last from=$&tstart to=$&tf
-      let tset = tlo
-      if thi > tlo
-        let tset = thi
+* last time outside 1 %, from the vector so that a response already inside leaves no failed measure
+      let win = (time gt tstart)*(time lt tf)
+      let tout = win*(abs(e - 1) gt 0.01)*time
+      let tset = vecmax(tout)
+      let tset_ns = 0
+      if tset > tstart
+        let tset_ns = 1e9*(tset - t0)
       end
-      let tset_ns = 1e9*(tset - t0)
       if w = 1
         set kname = "ota2_p$&k"
       end
@@ -556,7 +570,8 @@ while pass < 2
     let k = k + 1
   end
 
-  let pass[0] = pass[0] + 1
+  let tmp = $passv + 1
+  set passv = "$&tmp"
 end
 
 echo "ota2_pm_deg = $ota2min"

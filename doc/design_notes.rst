@@ -133,6 +133,217 @@ worst-case passives) sweeps each switch role of the switched-capacitor network o
 Both Cs1 paths in p2 stay below the 1 ns budget (project rows p2_rc_refp and p2_rc_refn), and the input gate's
 Ron spread stays below 0.8 kOhm (project row vin_ron_spread).
 
+OTA1
+----
+
+OTA1 is a current-mirror OTA with a PMOS input pair (120u/0.5u) on an 18 x IB1 tail (360 uA at tt in fast
+mode). A bleed of 7.25 x IB1 a side (116u/4u) takes most of each input current past the 1:1 NMOS mirrors
+(6u/1u), so the outputs run at about 1.5 x IB1 and keep 40 dB of gain at the ends of the output range. Each
+diode carries an rppd of 2.9 kOhm from drain to gate and a 0.41 pF MIM feedforward capacitor to the opposite
+output, ten times the 40 fF gate capacitance of a mirror device. PMOS sources of 28u/1u, driven by the SC CMFB,
+close the outputs. A DC operating point with a behavioural CMFB put the supply current at about 448 uA fast and
+115 uA slow at tt, above the 400 uA of the plan. The whole modulator stays at 0.76 mW fast.
+
+.. list-table:: OTA1 benches, schematic (``signoff sim signoff/atrivo.toml BENCH --corner CORNER``)
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss_cold
+     - ss_hot
+   * - settle_fast, 0.3 V step to 0.5 % (ns)
+     - 13.56
+     - 22.75
+     - 20.77
+   * - pm_fast, lowest loop (deg)
+     - 88.5
+     - 93.0
+     - 94.0
+   * - pm_slow, lowest loop (deg)
+     - 84.8
+     - 88.0
+     - not run
+   * - ota1_gain, lowest over +-0.5 V (dB)
+     - 43.1
+     - 43.7
+     - 41.2
+
+The p1 loop with Cs2 attached reads 89.7 deg at 154 MHz at tt, and the p2 loop with Cs2 crosses at 73.8 MHz at
+ss_cold, so the 70 MHz crossover of the plan holds. ota1_offset gives a three-sigma offset of 2.56 mV over 20
+seeded mismatch samples at tt.
+
+Frequency-dependent mirrors against plain mirrors
+-------------------------------------------------
+
+``signoff sim signoff/atrivo.toml fdcm_compare --corner tt`` runs OTA1 and the plain-mirror fixture
+(``benches/fixtures/ota1_plain.sp``, the same OTA without R and Cff) in the same p2 network. The kick is a
+small step into the summing network with the loop closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, schematic)
+     - FDCM fast
+     - FDCM slow
+     - plain fast
+     - plain slow
+   * - Phase margin (deg)
+     - 88.4
+     - 82.2
+     - 73.3
+     - 67.5
+   * - Unity-gain frequency (MHz)
+     - 97.9
+     - 50.2
+     - 110.2
+     - 57.0
+   * - Kick overshoot (%)
+     - 2.4
+     - 5.6
+     - 1.4
+     - 3.0
+   * - Kick settling to 1 % (ns)
+     - 9.6
+     - 23.8
+     - 5.4
+     - 13.4
+
+The FDCM adds about 15 deg of phase margin at a tenth lower crossover. Its kick settles more slowly than the
+plain mirror's, because the R Cg corner leaves a doublet near 650 MHz, so the phase-margin gain does not carry
+over into settling with these 6u/1u mirrors. The large-signal settling of settle_fast is set by slewing after
+the p2 kick, not by this small-signal tail.
+
+Clocks, comparator and bias
+---------------------------
+
+The clock generator is a cross-coupled NOR pair with each phase gated by the other's delayed phase. p1d and
+p2d are the phase ORed with itself after four inverters of L = 0.3 um, so they fall later than p1 and p2 and rise
+with them. The comparator clock is the complement of p2d. The comparator is a StrongARM latch with a 4u/0.36u
+NMOS input pair at VCMO, two inverters on each side and a NAND SR latch. The bias cell is a beta multiplier in weak
+inversion (K = 4, rppd 0.5u x 70u) with a start-up device, two always-on and six MODE-switched 2.5 uA units per
+OTA reference, and an rppd divider for VDD/4 and VDD/2 buffered by followers with 10 pF (VCMI) and 5 pF (VCMO)
+of MIM decoupling.
+
+.. list-table:: Block benches, schematic (``signoff sim signoff/atrivo.toml BENCH --corner CORNER``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - clockgen non-overlap (ns)
+     - 0.64
+     - 0.91
+     - 0.98
+     - 0.50
+   * - clockgen lost time a half period (ns)
+     - 0.69
+     - 0.98
+     - 1.05
+     - 0.54
+   * - clockgen supply current with its loads (uA)
+     - 49.1
+     - 42.5
+     - 42.6
+     - 56.8
+   * - comparator decision, +-1 mV (ns)
+     - 0.56
+     - 1.20
+     - 0.99
+     - 0.38
+   * - bias_start, worst of six cases (us)
+     - 1.52
+     - 2.53
+     - 1.89
+     - 1.03
+   * - OTA reference current, fast mode (uA)
+     - 20.1
+     - 12.7
+     - 19.0
+     - 30.6
+
+The reference current follows T/R, as a weak-inversion beta multiplier must, so the OTAs see 0.63 times their
+typical bias at ss_cold. The bias cell with both reference loads takes 54 uA fast and 24 uA slow at tt and
+81 uA fast at ff_hot. Comparator noise was not simulated, and the comparator offset above has no mismatch.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges: ff at 1.08 V
+and 85 C (``--corner ff_hot --at vdd=1.08``), ff at 1.32 V and -20 C (``--corner ff_hot --at temp=-20``), ss
+at 1.32 V and 85 C (``--corner ss_hot --at vdd=1.32``), and the ss_cold and ff_hot decks that signoff wrote,
+run by ngspice with best-case passives (ss) and worst-case passives (ff) in place of their own. Every figure
+is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ff 1.08 V 85 C
+     - ff 1.32 V -20 C
+     - ss 1.32 V 85 C
+     - ss, bcs passives
+     - ff, wcs passives
+   * - clockgen non-overlap (>= 0.3 ns)
+     - 0.674
+     - 0.440
+     - 0.676
+     - 0.908
+     - 0.503
+   * - clockgen lost time (<= 3 ns)
+     - 0.726
+     - 0.475
+     - 0.726
+     - 0.983
+     - 0.541
+   * - comparator decision (<= 5 ns)
+     - 0.568
+     - 0.354
+     - 0.571
+     - 1.201
+     - 0.383
+   * - bias_start (<= 20 us)
+     - 1.03
+     - 1.25
+     - 1.77
+     - 1.64
+     - 1.57
+   * - Cs1 p2 path to VREFP (<= 1 ns)
+     - 0.310
+     - 0.270
+     - 0.405
+     - 0.496
+     - 0.279
+   * - Cs1 p2 path to VREFN (<= 1 ns)
+     - 0.318
+     - 0.181
+     - 0.228
+     - 0.548
+     - 0.197
+   * - input gate Ron spread (<= 0.8 kOhm)
+     - 0.187
+     - 0.103
+     - 0.191
+     - 0.641
+     - 0.086
+   * - pm_fast (>= 60 deg)
+     - 88.7
+     - 84.0
+     - 90.5
+     - 90.2
+     - 88.9
+   * - settle_fast (<= 25 ns)
+     - 13.17
+     - 12.28
+     - 15.33
+     - 16.38
+     - 12.35
+
+All of them hold. The stability bench gave no complete set of figures at the crossings while it was being
+reworked, so OTA2 and both common-mode loops are still to run there. The bias cell with both reference loads
+takes 72.1 uA fast at ff 1.08 V and 64.5 uA at ff with wcs passives, against the 60 uA budget set at tt.
+
 Resonator dead band
 -------------------
 
@@ -180,3 +391,36 @@ Design failures
 - The mid-supply transmission gates were first drawn at L = 0.13 um. At ss_cold their Ron reached 4.7 kOhm
   near 0.6 V because both devices sit close to threshold there. L = 0.3 um lowers Vth and brings the worst
   case to about 2 kOhm at equal width, so every mid-supply and input gate uses L = 0.3 um.
+- The NAND latch first hung directly on the StrongARM outputs and loaded the two sides unequally, depending
+  on its state. At ss_cold a +1 mV input after a -100 mV cycle resolved the wrong way. Two isolating inverters
+  a side fixed it, and +-1 mV now resolves in 1.2 ns.
+- A delay chain of L = 0.5 um gave a 0.72 ns p1d delay, so the chain uses L = 0.3 um. The first 8u/16u line
+  drivers drew 63.5 uA at tt, above the 60 uA budget, and were cut to 5u/10u.
+- Without its start-up device the bias reference still leaves zero current through leakage, because its loop
+  gain at very low current is K = 4. It is slow only when cold (708 us at ss_cold, 14.7 us at tt), so the
+  planted start-up fault is caught at ss_cold.
+- The VCMI follower has an output resistance near 11 kOhm, so the mean top-plate current moves VCMI by about
+  15 mV. The whole-modulator runs tolerate it, and a lower impedance needs a second gain stage.
+- ngspice found no operating point for the whole modulator in slow mode at tt (source stepping stops at a
+  singular matrix in the bias cell) nor in fast mode at ss_cold, and a ``.nodeset`` on OTA1 did not help. The
+  main decks now find it with ngspice's transient operating point with the supplies ramped over 2 us
+  (``optran 0 0 0 10n 6u 2u``), and the 20 start-up cycles run from there.
+- OTA1 first settled the 0.3 V step at ss_cold in 33.6 ns. The p2 kick drives the summing node 0.35 to 0.45 V
+  off, x1 first moves 0.26 to 0.37 V the wrong way, and the starved drain falls to 0 V and must recharge Cff.
+  A 1.5 times larger tail (slew current) brought it to 22.75 ns, inside the 25 ns limit. The 19 ns design target
+  at ss_cold and ss_hot is still missed after these recorded attempts: 4u/1u mirrors with a tenfold Cff (30.1
+  ns), a source-follower clamp on the starved drain (33.5 ns and 4 dB of gain lost to leakage), tail 18 x IB
+  (21.6 to 21.8 ns), a weak-inversion clamp (22.8 ns), R of 3.2k, 5.4k and 7.2k (21.8, 21.5, 21.3 ns), and Cff
+  of 0.6 pF (25.0 ns). A clamp fails because the falling drain is what pulls the opposite output along
+  through Cff.
+- The bleed ran 15 to 33 % above its ratio because its reference diode was a single 4u finger against wider
+  bleed fingers, and the narrow-width threshold shift left 2.3 uA in the mirror at ss_cold in slow mode. The
+  reference and the bleed now share 4u fingers and track within 5 %.
+- Holding the floating SC nodes for the loop-gain benches with 100 GOhm resistors failed: a few pA of gate
+  leakage moved a node by about 0.45 V and turned the input pair off. The AC fixtures hold them through
+  100 H or 1 GH inductors, which are open at the loop frequencies, and every deck prints the common-mode
+  levels so a wrong bias shows.
+- Larger OTA1 tails made the operating point search fail at ss_cold. The clocked OTA1 decks give ngspice a
+  starting guess (``.nodeset``) for the OTA1 drains, gates and tail, which leaves the result unchanged (43.1046
+  against 43.1049 dB at tt).
+

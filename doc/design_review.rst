@@ -52,7 +52,8 @@ First round
        misses x1 by up to 0.09 V a side.
      - serious
      - Longer-L gates (lower Vth) sized on the switch bench; a comparator input pair that works at VCMO.
-     - Switch bench at ss_cold; main_fast at ss_cold.
+     - Switch bench at ss_cold; project row cs2_sample, which reads Cs2's differential bottom-plate voltage minus x1 as p1 opens in
+       main_fast at every corner.
    * - 6
      - The plain (1 - z^-1)^2 loop cannot give 70 dB at -6 dBFS.
      - Ideal 1-bit loop, six tones, 2^17 points: 70.2 dB before any thermal noise.
@@ -74,7 +75,9 @@ First round
      - serious
      - Gain from a clocked transient with the real CMFB. The AC probe holds floating nodes at their end-of-p2
        values and prints the common-mode levels.
-     - ota1_gain, pm_fast, pm_slow.
+     - ota1_gain, pm_fast, pm_slow. The patch ``tests/faults/half_l_outputs.patch``, applied to a copy, moved
+       ota1_gain from 43.1 to 39.5 dB at tt. It stays above the 35 dB limit, so it is a recorded run and not a
+       planted fault of the sign-off.
    * - 9
      - The settling measurement could fail everywhere or pass a dead output.
      - Against the ideal 0.3 V the finite-gain error never enters 0.5 %. Against the record's end a stuck

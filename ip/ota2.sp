@@ -20,17 +20,19 @@ XNB1 drain1 nbias vss vss sg13_lv_nmos w=14u l=4u ng=4 as=3.71p ad=2.66p ps=23.1
 XNB2 drain2 nbias vss vss sg13_lv_nmos w=14u l=4u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
 
 * FREQUENCY-DEPENDENT MIRRORS
-* 1:1 so that the feedforward path and the mirror carry the same current. Vdsat 0.2 V keeps
-* 0.29 V of swing at 1.08 V.
-XND1 drain1 gate1 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNM1 outp gate1 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XND2 drain2 gate2 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNM2 outn gate2 vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 5 kOhm against about 0.12 pF of mirror gates
+* 1:1 so that the feedforward path and the mirror carry the same current. W/L = 2 gives Vdsat
+* 0.16 V, which keeps 0.29 V of swing at 1.08 V. 2.6u x 1.3u gives 22 fF of gate capacitance
+* per device at tt, a tenth of Cff.
+XND1 drain1 gate1 vss vss sg13_lv_nmos w=2.6u l=1.3u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+XNM1 outp gate1 vss vss sg13_lv_nmos w=2.6u l=1.3u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+XND2 drain2 gate2 vss vss sg13_lv_nmos w=2.6u l=1.3u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+XNM2 outn gate2 vss vss sg13_lv_nmos w=2.6u l=1.3u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u
+* 5 kOhm against about 50 fF of mirror gates and wire, so the p2 kick settles to 0.1 % in 15 ns
+* without overshoot
 XR1 drain1 gate1 vss rppd w=0.5u l=10u
 XR2 drain2 gate2 vss rppd w=0.5u l=10u
-* Feedforward to the opposite output, 0.22 pF. A larger capacitor adds phase margin but leaves a
-* slow doublet in the kick response; this value keeps the p1 loop near 80 deg in both modes.
+* Feedforward to the opposite output, 0.22 pF. A larger capacitor leaves a slow doublet in the
+* kick response, so the mirror devices are sized down to this Cff.
 XCF1 drain1 outn cap_cmim w=12u l=12u
 XCF2 drain2 outp cap_cmim w=12u l=12u
 

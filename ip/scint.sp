@@ -39,8 +39,8 @@ XMP a onb b vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76
 
 * Resonator capacitor switches, 6.4 fF behind them, so small devices do
 .subckt sw_cg a b on onb vdd vss
-XMN a on b vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP a onb b vdd sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN a on b vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP a onb b vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends sw_cg
 
 * Second-stage DAC, 0.125 pF
@@ -49,7 +49,7 @@ XMP a onb b vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.7
 .ends sw_dac2p
 
 .subckt sw_dac2n a b on vss
-XMN a on b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN a on b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sw_dac2n
 
 * CAPACITORS

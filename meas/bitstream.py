@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -42,6 +43,10 @@ def measure(argv=None):
     parser.add_argument("--cycles", type=int, default=200)
     parser.add_argument("--input", type=float, help="DC input the bench is meant to apply, FS")
     options = parser.parse_args(argv)
+
+    # A sweep with signoff sim --at uin=... moves the bench input, and the expected input with it.
+    if "SIGNOFF_UIN" in os.environ:
+        options.input = float(os.environ["SIGNOFF_UIN"])
     if options.skip < 0 or options.cycles < 2:
         raise RecordError("needs --skip >= 0 and --cycles >= 2")
 

@@ -17,6 +17,7 @@ def post(monkeypatch, capsys):
 
     def run(module, case, *arguments):
         monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
+        monkeypatch.delenv("SIGNOFF_UIN", raising=False)
         code = module.main(list(arguments))
         captured = capsys.readouterr()
         figures = {}
@@ -36,6 +37,17 @@ def test_known_stream_gives_its_exact_mean(post):
     assert figures["input_fs"] == pytest.approx(0.3, abs=1e-12)
     assert figures["mean_error_fs"] < 1e-12
     assert figures["cycles"] == 200
+
+
+def test_swept_input_replaces_the_configured_one(post, monkeypatch):
+    # signoff sim --at uin=0.3 on a bench configured with --input -0.5
+    code, figures, error = post(bitstream, "bitstream_known", "--input", "-0.5")
+    assert code != 0
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "bitstream_known"))
+    monkeypatch.setenv("SIGNOFF_UIN", "0.3")
+    assert bitstream.main(["--input", "-0.5"]) == 0
+    monkeypatch.setenv("SIGNOFF_UIN", "-0.5")
+    assert bitstream.main(["--input", "0.3"]) != 0
 
 
 def test_one_cycle_shift_moves_the_mean(post):

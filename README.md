@@ -44,7 +44,15 @@ RESULTS_TABLE
 
 ## Status
 
-STATUS_TABLE
+| View | State |
+|---|---|
+| Schematic | every block as SG13G2 transistors, rppd and cap_cmim, with junction areas and estimated wire loads |
+| Schematic simulation | block benches and the whole modulator at the four corners of the specification, in CI |
+| Crossings of supply, temperature and passives | run once outside CI for each block's shortest bench (design notes) |
+| Real-number model, SNDR rows | not built; `sndr_fast`, `sndr_slow` and `agree` are pending |
+| Decimator, its bench and flow | not built; the `decim_` rows are pending |
+| Layout, DRC, LVS | not built; OTA1 is drawn first |
+| Extraction, extracted simulation | not built; every figure here is from the schematic |
 
 ## Use
 
