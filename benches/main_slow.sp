@@ -18,8 +18,8 @@ set num_threads=1
 save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
 * The plain operating point search fails in slow mode, so ngspice finds it by a transient with the
-* supplies ramped over 2 us (optran); the 20 start-up cycles then run from that operating point.
-optran 0 0 0 10n 6u 2u
+* supplies ramped over 4 us in 1 ns steps (optran); the 20 start-up cycles then run from there.
+optran 0 0 0 1n 10u 4u
 tran 2n 110.4u
 
 let vin = v(vinp) - v(vinn)

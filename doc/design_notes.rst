@@ -172,6 +172,66 @@ The p1 loop with Cs2 attached reads 89.7 deg at 154 MHz at tt, and the p2 loop w
 ss_cold, so the 70 MHz crossover of the plan holds. ota1_offset gives a three-sigma offset of 2.56 mV over 20
 seeded mismatch samples at tt.
 
+OTA2, common-mode loops and coefficients
+----------------------------------------
+
+OTA2 has OTA1's topology sized for its smaller load: a 4.5 x IB2 tail (90 uA at tt, fast), a 60u/0.5u input
+pair, a 14u/4u bleed, 2.6u x 1.3u mirrors with a 5 kOhm rppd and a 0.22 pF feedforward capacitor (ten times
+the 22.7 fF mirror gate capacitance), and 10u/1u output sources. It draws about 140 uA fast. A scratch deck
+gave 43.7 dB of gain over +-0.26 V at tt and 43.65 dB at ss_cold, and a fast-mode p2 kick that settles to
+0.1 % in 15 ns without overshoot.
+
+.. list-table:: stability bench, schematic (``signoff sim signoff/atrivo.toml stability --corner CORNER``),
+   lower of both modes
+   :header-rows: 1
+
+   * - Loop (deg)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - OTA2, lowest of both phases
+     - 85.8
+     - 88.1
+     - 89.1
+     - 85.0
+   * - OTA1 common-mode loop
+     - 87.5
+     - 85.3
+     - 83.1
+     - 88.6
+   * - OTA2 common-mode loop
+     - 85.2
+     - 84.2
+     - 84.2
+     - 86.1
+
+The bench runs one clocked transient with MODE switched inside it, takes the end-of-p2 levels of both modes
+from it, and then breaks each loop in static fixtures held at those levels. At ss_cold the common-mode kicks
+take about 360 ns to settle to 1 %, against 105 to 135 ns at tt in slow mode, inside the bench's 400 ns window.
+
+.. list-table:: coefficients bench, schematic (``signoff sim signoff/atrivo.toml coefficients --corner CORNER``)
+   :header-rows: 1
+
+   * - Coefficient (design value)
+     - tt
+     - ss_cold
+   * - a1 (0.25)
+     - 0.2477
+     - 0.2482
+   * - g (0.0016)
+     - 0.001547
+     - 0.001568
+   * - b2 (0.5)
+     - 0.4879
+     - 0.4886
+   * - c2 (0.25)
+     - 0.2442
+     - 0.2443
+
+With the two Cg connections swapped (``tests/faults/cg_swapped.patch``) the bench reads g = -0.00157, so
+coef_g fails as it must.
+
 Frequency-dependent mirrors against plain mirrors
 -------------------------------------------------
 
@@ -403,8 +463,9 @@ Design failures
   15 mV. The whole-modulator runs tolerate it, and a lower impedance needs a second gain stage.
 - ngspice found no operating point for the whole modulator in slow mode at tt (source stepping stops at a
   singular matrix in the bias cell) nor in fast mode at ss_cold, and a ``.nodeset`` on OTA1 did not help. The
-  main decks now find it with ngspice's transient operating point with the supplies ramped over 2 us
-  (``optran 0 0 0 10n 6u 2u``), and the 20 start-up cycles run from there.
+  main decks now find it with ngspice's transient operating point with the supplies ramped (``optran 0 0 0
+  10n 6u 2u`` in fast mode, ``optran 0 0 0 1n 10u 4u`` in slow mode, where the shorter ramp failed at tt with
+  the final OTAs), and the 20 start-up cycles run from there.
 - OTA1 first settled the 0.3 V step at ss_cold in 33.6 ns. The p2 kick drives the summing node 0.35 to 0.45 V
   off, x1 first moves 0.26 to 0.37 V the wrong way, and the starved drain falls to 0 V and must recharge Cff.
   A 1.5 times larger tail (slew current) brought it to 22.75 ns, inside the 25 ns limit. The 19 ns design target
@@ -423,4 +484,15 @@ Design failures
 - Larger OTA1 tails made the operating point search fail at ss_cold. The clocked OTA1 decks give ngspice a
   starting guess (``.nodeset``) for the OTA1 drains, gates and tail, which leaves the result unchanged (43.1046
   against 43.1049 dB at tt).
+- The first stability bench ran two clocked transients in one deck, and the second stopped with "timestep too
+  small" on the 100 H holds. One clocked transient with MODE switched inside it, with 1 kOhm across each hold
+  during transients, fixed it.
+- With the switches static, each fixture OTA's output common mode is an open-loop node, and at ss_cold the
+  transient's ctrl level railed it and read every phase margin as 0. A bench-only servo now corrects ctrl for
+  the output common-mode error at DC only.
+- With 4u x 2u OTA2 mirrors, ten times their gate capacitance would be about 0.55 pF, which leaves a slow
+  doublet. The mirrors were shrunk to 2.6u x 1.3u (same W/L), so the 0.22 pF Cff is ten times their gate
+  capacitance.
+- The coefficient bench first left x1 at 0.085 FS after start-up (0.2 FS at ss_cold), which pushed x2 out of
+  range and read g = -0.0049. Starting both integrators at zero with ``.ic`` fixed it.
 

@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and saw only the
-specification and the plan. Each finding below came with a failing case worked through in numbers.
-The plan now carries every fix, and no requirement was eased to close a finding.
+These tables keep the findings against the plan, each with its failing case worked in numbers, the
+fix that the plan now carries, and the test or run that covers it. No requirement was eased to close a finding.
 
 First round
 -----------
@@ -90,8 +89,8 @@ First round
 Second round
 ------------
 
-A second reading of the plan against the specification produced four more cases, worked in numbers but
-not simulated. Each was run as the shortest simulation that shows it.
+Four more cases against the plan came worked in numbers but not simulated. Each was run here as the
+shortest simulation that shows it.
 
 .. list-table::
    :header-rows: 1
