@@ -495,4 +495,9 @@ Design failures
   capacitance.
 - The coefficient bench first left x1 at 0.085 FS after start-up (0.2 FS at ss_cold), which pushed x2 out of
   range and read g = -0.0049. Starting both integrators at zero with ``.ic`` fixed it.
+- The loop-gain decks first injected a voltage alone at the OTA1 gates, which misread the p1 loop. They now use
+  a double (voltage and current) injection.
+- The Cs2 sample check first read each side against x1 and found about 1.7 mV at tt. Both sides moved by the
+  same amount, so it was the common-mode charge injection of the top-plate switch. The check now reads the
+  differential sample against x1 (0.32 mV at tt).
 
