@@ -8,17 +8,37 @@ INPUTS := 0,0.3,-0.5
 .PHONY: typ corners mc switches fdcm layout extract sndr datasheet test pytest signoff
 
 # WHOLE MODULATOR AT TYPICAL
-typ:
+# OTA1 is drawn, so these runs simulate its extracted netlist and first draw it.
+typ: layout
 	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
 
 # OVER CORNERS AND MISMATCH
-corners:
+corners: layout
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner $$corner || exit 1; \
 	done
 
-mc:
-	$(SIGNOFF) sim $(CONFIG) ota1_offset --corner tt --samples 20
+# Each whole-modulator record takes about 8 CPU-minutes, and the samples run next to the
+# mismatch-free record at each input. A sample more than 0.03 FS off its input is marked.
+# MC_FLAGS=--schematic keeps a drawn block on its schematic.
+MC_SAMPLES ?= 5
+MC_JOBS ?= 2
+MC_FLAGS ?=
+MC_OUT := build/mc
+
+mc: layout
+	@$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS) --samples $(MC_SAMPLES) \
+	  -j $(MC_JOBS) $(MC_FLAGS) --out $(MC_OUT)/main; status=$$?; \
+	echo "bitstream means, main_$(MODE) at tt"; \
+	for run in $(MC_OUT)/main/spec/main_$(MODE)/tt_*; do \
+	  cat $$run/post.log 2>/dev/null | awk -v run=$$(basename $$run) \
+	    '/^mean_fs =/ {mean = $$3} /^mean_error_fs =/ {error = $$3} \
+	    END {if (mean == "") {printf "  %-24s no bitstream mean\n", run; exit 1} \
+	    printf "  %-24s mean %8.4f FS  error %.4f FS%s\n", run, mean, error, \
+	    (error > 0.03 ? "  over 0.03 FS" : "")}' || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) ota1_offset --corner tt --samples 20 -j $(MC_JOBS) $(MC_FLAGS) \
+	  --out $(MC_OUT)/ota1_offset && exit $$status
 
 # DESIGN BENCHES
 switches:
@@ -27,8 +47,19 @@ switches:
 fdcm:
 	$(SIGNOFF) sim $(CONFIG) fdcm_compare --corner tt
 
+# LAYOUT AND EXTRACTION
+# OTA1 is the one drawn block. The modulator run simulates its extracted netlist.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	OTA1_PNG=doc/ota1_layout.png $(KLAYOUT) -r layout/ota1.py
+
+extract: layout
+	$(SIGNOFF) extract signoff/ota1.toml ota1
+	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
+
 # NOT BUILT YET
-layout extract sndr datasheet:
+sndr datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
@@ -36,7 +67,7 @@ layout extract sndr datasheet:
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done

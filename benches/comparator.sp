@@ -47,7 +47,9 @@ XODAC oq oqb p2d odp odpb odn odnb vdd 0 dacdrv
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q) v(oq) i(Vddc)
-tran 10p 2.05u
+
+* DECISION CYCLES
+tran 10p 320n
 let half = v(vdd)[0]/2
 let tclk = 62.5e-9
 
@@ -75,12 +77,6 @@ meas tran v3 find v(q) at=247n
 meas tran v4 find v(q) at=310n
 let polarity_errors = (v0 gt half) + (v1 lt half) + (v2 gt half) + (v3 lt half) + (v4 gt half)
 
-* offset: input at the first clk rise where oq goes high, less half a step
-meas tran tq when v(oq)=$&half rise=1 td=40n
-let ncycle = floor((tq - tclk/2) / tclk)
-* the ramp passes -4 + 0.25 (n + 0.5) mV at the n-th clk rise; the threshold lies half a step below
-let offset_mv = 0.25 * ncycle - 4
-
 * supply current of the decision copy over four cycles at 16 MHz
 let iddc = -i(Vddc)
 meas tran idd_avg avg iddc from=62.5n to=312.5n
@@ -93,7 +89,19 @@ echo "t_m100mv_ns = $&t_m100mv"
 echo "decision_ns = $&decision_ns"
 echo "large_ns = $&large_ns"
 echo "polarity_errors = $&polarity_errors"
-echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
+
+* OFFSET RAMP
+* The ramp needs only the sign of each decision, so it runs on its own at a 1 ns step;
+* the decision times above need the 10 ps step.
+tran 1n 2.05u
+let half = v(vdd)[0]/2
+let tclk = 62.5e-9
+* offset: input at the first clk rise where oq goes high, less half a step
+meas tran tq when v(oq)=$&half rise=1 td=40n
+let ncycle = floor((tq - tclk/2) / tclk)
+* the ramp passes -4 + 0.25 (n + 0.5) mV at the n-th clk rise; the threshold lies half a step below
+let offset_mv = 0.25 * ncycle - 4
+echo "offset_mv = $&offset_mv"
 .endc
 .end

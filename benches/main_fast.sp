@@ -19,8 +19,9 @@ save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
 + v(xdut.xsc.b2p) v(xdut.xsc.b2n)
 * The plain operating point search fails at ss_cold, so ngspice finds it by a transient with the
-* supplies ramped over 2 us (optran); the 20 start-up cycles then run from that operating point.
-optran 0 0 0 10n 6u 2u
+* supplies ramped over 2 us in 2 ns steps (optran); the 20 start-up cycles then run from that operating point.
+* 10 ns steps stopped the ramp with "timestep too small" in most mismatch samples.
+optran 0 0 0 2n 6u 2u
 tran 0.5n 13.8u
 
 let vin = v(vinp) - v(vinn)

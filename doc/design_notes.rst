@@ -9,10 +9,12 @@ Loop and capacitors
 -------------------
 
 The loop equations of the plan were run in ``model/ideal_loop.py`` (``python3 model/ideal_loop.py``, seed
-20261225, about 20 s). A finite OTA gain A is modelled as a leaky integrator with the charge-transfer scale
-of a parasitic-insensitive stage, with beta1 = 0.75 and beta2 = 0.55.
+20261225, about 75 s). A finite OTA gain A is modelled as a leaky integrator with the charge-transfer scale
+of a parasitic-insensitive stage, with beta1 = 0.75 and beta2 = 0.55. Each OTA's gain may vary with its
+output (see the dead band below). The first tables use the design value g = 0.0013 and one flat gain for
+both OTAs.
 
-.. list-table:: Tone at -6 dBFS, 2^17 points, OSR 64, mean of six tones
+.. list-table:: Tone at -6 dBFS, 2^17 points, OSR 64, mean of six tones (model)
    :header-rows: 1
 
    * - Loop
@@ -23,32 +25,32 @@ of a parasitic-insensitive stage, with beta1 = 0.75 and beta2 = 0.55.
      - 0.684
      - 0.524
      - 69.6
-   * - g = 0.0016, ideal integrators
-     - 0.684
-     - 0.526
-     - 73.5
-   * - g = 0.0016, A = 40 dB
-     - 0.674
-     - 0.497
-     - 73.4
-   * - g = 0.0016, A = 35 dB
-     - 0.662
-     - 0.469
-     - 72.1
+   * - g = 0.0013, ideal integrators
+     - 0.685
+     - 0.525
+     - 73.3
+   * - g = 0.0013, A = 40 dB
+     - 0.673
+     - 0.495
+     - 72.8
+   * - g = 0.0013, A = 35 dB
+     - 0.665
+     - 0.474
+     - 72.2
    * - g = 0, A = 40 dB
      - 0.674
      - 0.497
      - 70.2
-   * - g = -0.0016 (Cg reversed), A = 40 dB
+   * - g = -0.0013 (Cg reversed), A = 40 dB
+     - 0.670
+     - 0.492
+     - 66.8
+   * - g = 0.0013, A = 40 dB, sampled kT/C of 1 pF at 85 C
      - 0.672
-     - 0.493
-     - 66.0
-   * - g = 0.0016, A = 40 dB, sampled kT/C of 1 pF at 85 C
-     - 0.674
-     - 0.495
-     - 72.5
+     - 0.494
+     - 72.0
 
-.. list-table:: DC inputs from reset, 16384 steps: max abs x1 / max abs x2 (FS)
+.. list-table:: DC inputs from reset, 16384 steps: max abs x1 / max abs x2 (FS, model)
    :header-rows: 1
 
    * - Loop
@@ -56,22 +58,23 @@ of a parasitic-insensitive stage, with beta1 = 0.75 and beta2 = 0.55.
      - +0.3
      - -0.5
      - +0.8
-   * - g = 0.0016, ideal integrators
-     - 0.255 / 0.252
-     - 0.562 / 0.399
-     - 0.683 / 0.523
-     - 0.850 / 1.115
-   * - g = 0.0016, A = 40 dB
+   * - g = 0.0013, ideal integrators
+     - 0.254 / 0.251
+     - 0.559 / 0.397
+     - 0.684 / 0.525
+     - 0.850 / 1.117
+   * - g = 0.0013, A = 40 dB
      - 0.250 / 0.246
-     - 0.540 / 0.365
-     - 0.606 / 0.408
-     - 0.838 / 0.992
+     - 0.546 / 0.376
+     - 0.665 / 0.479
+     - 0.838 / 0.993
 
 The capacitors follow from these runs and the sampling noise budget:
 
 - Cs1 = 1.003 pF a side (one 25.8 um square MIM unit), because 4kT/(Cs1 OSR) is 17.6 uV rms at 85 C.
 - Ci1 = 4 Cs1 (four units), so a1 = 1/4 and x1 peaks at 0.68 FS (0.34 V differential) at -6 dBFS.
-- Cg = 6.3 fF (2 um square), so g = 0.0016 and the NTF zeros sit in band.
+- Cg = 5.2 fF (1.83 um square), so g = 0.0013 and the NTF zeros sit in band. The SQNR optimum lies near
+  g = 0.0015, and the smaller value narrows the resonator's dead band (below).
 - Cs2 = Cs1/4 = 0.248 pF (one 12.8 um unit), Ci2 = 2 Cs2 and Cd2 = Cs2/2 (9 um square, 0.125 pF), so b2 = 1/2
   and c2 = 1/4. Stage 2 is scaled down because its noise is shaped by the first integrator.
 
@@ -325,7 +328,22 @@ of MIM decoupling.
 
 The reference current follows T/R, as a weak-inversion beta multiplier must, so the OTAs see 0.63 times their
 typical bias at ss_cold. The bias cell with both reference loads takes 54 uA fast and 24 uA slow at tt and
-81 uA fast at ff_hot. Comparator noise was not simulated, and the comparator offset above has no mismatch.
+81 uA fast at ff_hot.
+
+The comparator's offset over 20 seeded mismatch samples at tt (``signoff sim signoff/atrivo.toml
+comparator_offset --corner tt --samples 20``, schematic) is -21.4 to +22.3 mV as mean minus and plus three
+sigma, untrimmed. The deck bisects the trip point at 16 MHz twelve times, after a low and after a high
+decision, in about 9 CPU-seconds a sample; the two trip points agree within the 16 uV resolution, so the
+latch leaves no hysteresis. The project row cmp_offset allows 50 mV (0.1 FS): an offset at the quantizer
+shifts x2 by itself and reaches the input only through g/a1, under a hundredth of it, and 50 mV leaves the
+0.51 FS peak of x2 inside OTA2's output range. The input pair is not resized for offset.
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate (``comparator_noise``,
+schematic, tt): ``.noise`` of a copy held at the first instant of evaluation (clock high, input pair at full
+current, latch off) gives 5.8 nV/sqrt(Hz) at 1 GHz at the pair's drains referred to the input, and that
+density, weighted by the integrator window of the measured integration time (73 ps from the clock edge to the
+drains' fall to half the supply in a clocked copy), gives 469 uV rms against the 1 mV budget. The pair keeps
+its size. The estimate leaves out the noise of the regeneration phase.
 
 Crossings
 ---------
@@ -399,51 +417,211 @@ is from the schematic.
      - 15.33
      - 16.38
      - 12.35
+   * - OTA2 phase margin, lowest loop (>= 45 deg)
+     - 86.1
+     - no figure
+     - 86.7
+     - 86.9
+     - 85.6
+   * - OTA1 common-mode loop (>= 45 deg)
+     - 85.7
+     - no figure
+     - 88.1
+     - 82.5
+     - 89.0
+   * - OTA2 common-mode loop (>= 45 deg)
+     - 86.3
+     - no figure
+     - 86.0
+     - 85.2
+     - 86.5
 
-All of them hold. The stability bench gave no complete set of figures at the crossings while it was being
-reworked, so OTA2 and both common-mode loops are still to run there. The bias cell with both reference loads
+All of them hold. The stability rows ran with OTA2's positive-feedback pair and g = 0.0013. At ff, 1.32 V
+and -20 C the stability bench gives no figure: the operating point of its static fixtures fails (gmin and
+source stepping), and the transient operating point that ngspice falls back on rails OTA1's output common
+mode at 1.32 V, so no loop is broken at the right levels. A ``.nodeset`` of the fixture outputs at 0.66 V did
+not change it. The clocked transient of the same run settles normally (x1 and x2 common mode at 0.64 V), so
+this is the bench's fixture and not the circuit, and it stays listed as pending (``crossings``). The bias cell with both reference loads
 takes 72.1 uA fast at ff 1.08 V and 64.5 uA at ff with wcs passives, against the 60 uA budget set at tt.
 
 Resonator dead band
 -------------------
 
 With v alternating around zero input, g x2 can balance a slow input without a change of sign in x2, so the
-bitstream does not move. The ideal loop (2^20 steps after 4096, same script) confirms it:
+bitstream does not move. The band grows with the integrators' leak, and stage 2 weighs more than stage 1
+because its leak is (1/beta2 - 1)/A = 0.82/A against 0.33/A. With g = 0.0016 and flat 40 dB OTAs the ideal
+loop holds inputs up to 0.0003 to 0.0004 FS at a mean of zero. Uniform dither at the quantizer input removes
+the band only at +-0.1 FS, where the SQNR falls to 68.3 dB, and dither added to the input does not reach the
+quantizer as a random level (``model/ideal_loop.py``, dither tables). We narrowed the band instead with OTA2's
+gain near zero output and a smaller g.
 
-.. list-table:: Bitstream mean for small DC inputs (FS)
+OTA2 carries a cross-coupled PMOS pair on its outputs with its own tail (positive-feedback load). The pair
+runs in weak inversion, so it cancels part of the output conductance within about n kT/q of zero output
+and is steered to one side beyond about 0.1 V differential, where the gain returns to the plain value. Its
+tail is a series stack of 1.2u/1u devices under the CMFB's ctrl, so it is a fixed fraction of the output
+current in both modes and at every corner. The SQNR is therefore judged with each OTA's gain against its
+swing, and the dead band with the gain near zero. OTA1 keeps its flat gain: in a scratch run of the same loop model, 55 dB near zero on OTA1
+cut the SQNR to 59 dB and left inputs up to 0.0005 FS at zero.
+
+The ota2_gain bench reads OTA2's gain open loop with bench clocks and its CMFB running, within 5 mV of zero
+output and between 0.25 and 0.35 V on either side. The switched refresh capacitors of the CMFB load each
+output by about C f (0.8 uS or more in fast mode), which a DC sweep with an ideal common-mode loop misses.
+That sweep (a scratch deck) gave 50 to 55 dB near zero, and the bench gave 45.4 dB for the same first
+attempt, so every figure below is from the bench.
+
+.. list-table:: Attempts on the positive-feedback tail (schematic, ``signoff sim signoff/atrivo.toml ota2_gain``
+   and ``settle_fast --corner ss_cold``)
    :header-rows: 1
 
-   * - Input
-     - g = 0.0016, ideal
-     - g = 0.0016, A = 40 dB
-     - g = 0.0016, A = 35 dB
-     - g = 0, A = 40 dB
-   * - 0.0001
-     - 0
-     - 0
-     - 0
-     - 0.000097
-   * - 0.0002
-     - 0.000177
-     - 0
-     - 0
-     - 0.000198
-   * - 0.0003
-     - 0.000282
-     - 0
-     - 0
-     - 0.000298
-   * - 0.0004
-     - 0.000387
-     - 0.000380
-     - 0
-     - 0.000397
+   * - Tail
+     - OTA2 near zero / at the swing, fast (dB)
+     - Boost, fast and slow (dB)
+     - settle_fast ss_cold (ns)
+   * - 8 x 1.2u/1u (1/67 of an output source)
+     - 45.4 / 41.4 at tt (first deck, a ramp too fast for the boosted output pole)
+     - 4.0 fast, 4.7 slow at tt
+     - 22.95
+   * - 7 x 1.2u/1u (1/58)
+     - 45.3 to 48.6 / 39.9 to 41.2
+     - 5.5 to 7.4 fast, 4.7 to 6.6 slow
+     - not run
+   * - 6 x 1.2u/1u (1/50), kept
+     - 46.5 to 50.4 / 39.9 to 41.2
+     - 6.6 to 9.2 fast, 5.7 to 8.2 slow
+     - 22.56 (g = 0.0012)
 
-Uniform dither at the quantizer input removes the dead band only at +-0.1 FS, where the -6 dBFS SQNR falls
-from 73.4 to 68.7 dB. At +-0.05 FS the SQNR is 71.2 dB and the band only narrows to 0.0002 FS. Dither added to
-the input does not reach the quantizer as a random level: a binary sequence shaped by (1 - z^-1)^2 at +-0.04
-FS (73.2 dB) and a square wave at fs/8 of +-0.05 FS (72.7 dB) leave inputs of 0.0001 to 0.0002 FS at a mean of
-exactly zero (same script, last table). The dead band is therefore still open and listed as pending.
+Five units would put ff_hot in fast mode at about 11.5 dB of boost (cancelling 73 % of the conductance),
+too close to the 12 dB at which the ota2_boost row keeps the pair 25 % from latching. With the clocks
+stopped the CMFB load is gone and the pair cancels at most about 88 % of the output conductance (DC sweep at
+ff_hot), so it does not latch either.
+
+The model takes each OTA's gain against its output as 1/A(v) = 1/A_swing - (1/A_swing - 1/A_idle)
+sech^2(v / 2 n kT/q), with OTA1 flat at its lowest ota1_gain step and OTA2's two figures from ota2_gain at the
+same corner and mode. The dead band is the largest of 0.0001, 0.00015, 0.0002, 0.0003, 0.0004 and 0.0005 FS
+whose bitstream mean over 2^18 steps stays below half the input, with sampled kT/C of 2.8e-4 FS rms. The
+SQNR is the mean of six tones at -6 dBFS below a third of the band, once with kT/C and once with quantization
+alone.
+
+.. list-table:: Dead band and SQNR with the circuit's gains (model, ``python3 model/ideal_loop.py``, last table)
+   :header-rows: 1
+
+   * - g
+     - Corner and mode
+     - OTA1 (dB)
+     - OTA2 near zero / swing (dB)
+     - Dead band (FS)
+     - SQNR with kT/C (dB)
+     - SQNR, quantization (dB)
+   * - 0.0016
+     - tt fast, OTA2 flat
+     - 42.6
+     - 41.1
+     - 0.0003
+     - 72.49
+     - 73.36
+   * - 0.0016
+     - ss_hot fast, OTA2 flat
+     - 41.2
+     - 39.9
+     - 0.0004
+     - 72.38
+     - 73.25
+   * - 0.0013
+     - tt fast, OTA2 flat
+     - 42.6
+     - 41.1
+     - 0.0003
+     - 72.23
+     - 73.02
+   * - 0.0013
+     - tt fast
+     - 42.6
+     - 49.9 / 41.1
+     - 0.0001
+     - 72.47
+     - 73.14
+   * - 0.0013
+     - ss_cold fast
+     - 43.7
+     - 49.0 / 41.0
+     - 0.0001
+     - 72.37
+     - 73.41
+   * - 0.0013
+     - ss_hot fast
+     - 41.2
+     - 46.5 / 39.9
+     - 0.0001
+     - 72.41
+     - 73.32
+   * - 0.0013
+     - ff_hot fast
+     - 41.9
+     - 50.4 / 41.2
+     - 0.0001
+     - 72.42
+     - 73.04
+   * - 0.0013
+     - tt slow
+     - 44.0
+     - 50.2 / 42.7
+     - 0.0001
+     - 72.47
+     - 73.47
+   * - 0.0013
+     - ss_cold slow
+     - 45.0
+     - 49.9 / 42.8
+     - 0.0001
+     - 72.47
+     - 73.32
+   * - 0.0013
+     - ss_hot slow
+     - 42.6
+     - 47.1 / 41.4
+     - 0.0001
+     - 72.51
+     - 73.20
+   * - 0.0013
+     - ff_hot slow
+     - 43.6
+     - 50.7 / 42.5
+     - 0.0001
+     - 72.39
+     - 73.51
+
+An input of 0.0001 FS still reads as zero, and 0.00015 FS and above pass at every corner and in both modes,
+which meets the 0.0001 FS target (the in-band noise at 70 dB SNDR). A g of 0.0012 gave the same band at 0.3
+dB less SQNR, and 0.0014 left 0.00015 FS at ss_hot in one of three noise seeds (scratch runs of the same
+loop). A one-sigma tone-to-tone spread of about 0.3 dB stays in every SQNR figure.
+
+SNDR budget at g = 0.0013, per -6 dBFS tone (0.177 V rms differential), at the worst corner for quantization
+(ff_hot, fast mode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - In-band rms (uV)
+     - Origin
+   * - Quantization with the circuit's gains against swing
+     - 39.4
+     - model, 73.04 dB
+   * - Sampled kT/C, Cs1 = 1 pF at 85 C
+     - 17.6
+     - 4kT/(Cs1 OSR)
+   * - OTA1 noise
+     - 14
+     - budget, not simulated yet
+   * - HD2 and HD3 at -86 dBc each
+     - 8.9 each
+     - budget
+   * - Total
+     - 47.1
+     - 71.5 dB SNDR
+
+The budget closes at 71.5 dB, where g = 0.0016 with flat gains closed at 71.6 dB. The model of the next step
+replaces the OTA1 noise and distortion budgets with figures from the circuit.
 
 Design failures
 ---------------
@@ -501,3 +679,17 @@ Design failures
   same amount, so it was the common-mode charge injection of the top-plate switch. The check now reads the
   differential sample against x1 (0.32 mV at tt).
 
+- The first ota2_gain deck read the gain from a +-4 mV ramp over 20 us. Near zero output the boosted output
+  pole is about 0.4 us, so the ramp crossed the pair's +-15 mV window in about one time constant and read
+  45.4 dB where the output settles to near 50 dB. The deck now steps the input (0, +-20 uV, +-2.0 mV,
+  +-2.8 mV), reads each level at the end of its hold at the same clock phase, and uses bench clocks and a
+  bench IB2, which also cut its run time from over 8 to about 1.5 CPU-minutes a corner.
+- A DC sweep of OTA2 with an ideal common-mode loop (a scratch deck) put the boosted gain near zero at 53.2
+  dB at tt with the eight-unit tail and 59.4 dB with the six-unit one. The CMFB's switched refresh capacitors
+  load each output like a resistor of 1/(C f), which that sweep leaves out, and ota2_gain with the CMFB
+  running reads 49.9 dB for the six-unit tail. The tail was sized from the bench's figures only.
+- With the positive-feedback pair in OTA2, the supply-ramp operating point of main_fast stopped with
+  "timestep too small" at tt, and without the pair it stopped in three mismatch samples of three. A current
+  limiter on the pair's tail let the typical ramp pass but cost 2 dB of boost and failed the same samples.
+  The ramp's 10 ns step was the cause: with 2 ns steps every case passes, so main_fast uses 2 ns like
+  main_slow (1 ns), and OTA2 carries no limiter.

@@ -109,9 +109,10 @@ shortest simulation that shows it.
        2^20 steps) gives a bitstream mean of exactly 0 for 0.0001 to 0.0003 FS, and 0.0004 FS with 35 dB OTAs,
        while the loop without g tracks within 3e-6 FS.
      - serious
-     - Open. Quantizer-input dither of +-0.1 FS removes the dead band but costs 5 dB of SQNR, and +-0.05 FS
-       removes only part of it. Shaped input dither and an fs/8 square wave leave it in place.
-     - Ideal-loop small-input table; listed as pending (``dither``).
+     - Quantizer-input dither of +-0.1 FS removes the dead band but costs 5 dB of SQNR, and +-0.05 FS
+       removes only part of it. Shaped input dither and an fs/8 square wave leave it in place. Narrowed
+       to 0.0001 FS in the third round (finding 14).
+     - Ideal-loop small-input table; finding 14.
    * - 11
      - No bench read the resonator on transistors, so a missing or reversed Cg passes every row.
      - The ideal loop with 40 dB OTAs gives 73.4 dB SQNR with g = +0.0016, 70.2 dB without g and 66.0 dB with
@@ -136,3 +137,87 @@ shortest simulation that shows it.
      - The output is signed and saturates at +4095. The bench is to test long runs of ones and zeros
        against typed-in values.
      - Listed as pending with the decimator.
+
+Third round
+-----------
+
+The review of the first complete circuit and of the changed plan found nine more cases. Each was worked in
+numbers before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The dead band of finding 10 stayed open.
+     - The resonator's finite DC loop gain leaves 0.0003 to 0.0004 FS at a mean of zero with 40 dB OTAs, and
+       quantizer dither costs 1.7 dB or more, which the SNDR budget cannot pay.
+     - serious
+     - A positive-feedback pair on OTA2's outputs raises its gain near zero output to 46.5 to 50.7 dB, and g
+       falls to 0.0013. The band is 0.0001 FS at every corner in both modes, with the circuit's gains.
+     - Dead-band table of the design notes (model with the ota1_gain and ota2_gain figures); project row
+       ota2_boost keeps the pair 25 % from latching.
+   * - 15
+     - An SQNR judged at the idle gain hides the loss at the tone's swing.
+     - With g = 0.0008 and the 41 to 43 dB that the OTAs keep at 0.34 V, the SQNR falls 0.6 to 0.7 dB and the
+       budget closes at 71.0 dB against 71.5 dB.
+     - moderate
+     - The model takes each OTA's gain against its output. The SNDR budget is restated at g = 0.0013 with the
+       swing gains and closes at 71.5 dB at the worst corner.
+     - ``model/ideal_loop.py`` (per-stage gain against swing); budget table of the design notes.
+   * - 16
+     - Longer mirror devices would raise the gain but break settling.
+     - Through the FDCM rule they double Cff, which puts settle_fast at ss_cold near 28 ns against 25 ns.
+     - moderate
+     - Ruled out. The gain comes from a pair with its own tail, and settle_fast at ss_cold ran at every
+       attempt.
+     - settle_fast at ss_cold, recorded with each attempt in the design notes.
+   * - 17
+     - A smaller g moves the measured coefficient out of coef_g's window.
+     - The 0.0012 to 0.0020 window was set around 0.0016; the transistors now read 0.00130.
+     - minor
+     - coef_g keeps its +-25 % window around the design value, 0.000975 to 0.001625.
+     - Project row coef_g; the planted fault that swaps the Cg connections.
+   * - 18
+     - The kit's LU.b passes an N+ strip tied near one end only.
+     - The kit's deck flags only N+ that no grown tie touches at all, so a 116 um bleed strip tied at its short
+       sides passes while its middle lies more than 20 um from a tie.
+     - serious
+     - A rule script of our own measures LU.b by area on the drawn GDS.
+     - Project row lu_b in the OTA1 configuration, and a planted layout fault that the kit's deck misses.
+   * - 19
+     - The drawn cell's schematic carried wire-estimate capacitors.
+     - Eight estimates in OTA1 and one in the CMFB would be refused by LVS and would double-count the extracted
+       loads.
+     - moderate
+     - The drawn cells lose their estimates, and the CMFB's estimate for OTA2 moves into OTA2, which is still
+       schematic.
+     - LVS of the OTA1 configuration.
+   * - 20
+     - settle_fast had 2.25 ns of margin at ss_cold on the schematic.
+     - Slewing after the wrong-way kick takes about 10 ns, and the extracted output and mirror-gate
+       capacitance can take the margin.
+     - serious
+     - OTA1 is drawn with short output, drain and mirror-gate nets, and every OTA1 row is judged on the
+       extracted netlist.
+     - settle_fast, pm_fast, pm_slow and ota1_gain on the extracted OTA1 at every corner.
+   * - 21
+     - The comparator had no mismatch run and no noise figure, and ``make mc`` covered OTA1 alone.
+     - An untrimmed offset or a noise above the 1 mV rms budget would go unseen.
+     - moderate
+     - A comparator offset deck over 20 seeded samples, a ``.noise`` estimate, and ``make mc`` over the whole
+       modulator at three DC inputs.
+     - Project rows cmp_offset and cmp_noise; ``make mc``.
+   * - 22
+     - The stability bench had not run at the crossings.
+     - A loop that holds at the four corners can still fail at a crossing of supply, temperature and passives.
+     - moderate
+     - The bench ran once at the five crossings outside CI. Four meet every row; at ff, 1.32 V, -20 C the
+       static fixtures find no operating point, and that case is listed as pending (``crossings``).
+     - Crossings table of the design notes.

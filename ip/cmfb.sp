@@ -32,6 +32,4 @@ XN7 topn p2 outn vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XP7 topn p2b outn vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN8 botn p2 ctrl vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP8 botn p2b ctrl vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-CW1 ctrl vss 2f $ wire estimate
 .ends cmfb

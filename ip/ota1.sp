@@ -46,13 +46,4 @@ XMO2 outn ctrl vdd vdd sg13_lv_pmos w=28u l=1u ng=4 as=7.42p ad=5.32p ps=44.12u 
 
 * COMMON-MODE FEEDBACK
 XCM outp outn ctrl vcmo ibias p1 p1b p2 p2b vdd vss cmfb
-
-CW1 outp vss 3f $ wire estimate
-CW2 outn vss 3f $ wire estimate
-CW3 gate1 vss 2f $ wire estimate
-CW4 gate2 vss 2f $ wire estimate
-CW5 inp vss 2f $ wire estimate
-CW6 inn vss 2f $ wire estimate
-CW7 drain1 vss 3f $ wire estimate
-CW8 drain2 vss 3f $ wire estimate
 .ends ota1

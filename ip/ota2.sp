@@ -41,6 +41,22 @@ XCF2 drain2 outp cap_cmim w=12u l=12u
 XMO1 outp ctrl vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMO2 outn ctrl vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* POSITIVE-FEEDBACK LOAD
+* The cross-coupled pair works in weak inversion and cancels part of the output conductance near zero
+* output, so the gain there rises by 6 to 9 dB and the resonator's dead band narrows to 0.0001 FS. Beyond
+* about 0.1 V differential the pair is steered to one side and the gain falls back to the plain value.
+* The tail is six unit devices in series under ctrl, about 1/50 of an output source, so it follows the
+* output current in both modes and over corners. Five units would cancel more than 75 % of the conductance at
+* ff_hot, past the limit that keeps the pair 25 % from latching.
+XPT1 pt1 ctrl vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ 1.2u/6u in all, about 0.2 uA fast
+XPT2 pt2 ctrl pt1 vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XPT3 pt3 ctrl pt2 vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XPT4 pt4 ctrl pt3 vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XPT5 pt5 ctrl pt4 vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XPT6 ptail ctrl pt5 vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XPA outp outn ptail vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPB outn outp ptail vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * COMMON-MODE FEEDBACK
 XCM outp outn ctrl vcmo ibias p1 p1b p2 p2b vdd vss cmfb
 
@@ -50,4 +66,5 @@ CW3 gate1 vss 2f $ wire estimate
 CW4 gate2 vss 2f $ wire estimate
 CW5 inp vss 2f $ wire estimate
 CW6 inn vss 2f $ wire estimate
+CW7 ctrl vss 2f $ wire estimate of the CMFB output
 .ends ota2

@@ -94,11 +94,11 @@ XCI1N4 sum1n x1n cunit1
 
 * RESONATOR
 * Cg samples x2p and shares Cs1n's top plate, so its charge lands on sum1n: x1 loses g x2.
-* 2u square: 6.3 fF, g = 6.3 fF / 4.0 pF = 0.0016
-XCGP t1n bgp cap_cmim w=2u l=2u
+* 1.83u square: 5.2 fF, g = 5.2 fF / 4.0 pF = 0.0013, below the SQNR optimum to narrow the dead band
+XCGP t1n bgp cap_cmim w=1.83u l=1.83u
 XSGXP x2p bgp p1d p1db vdd vss sw_cg
 XSGCP vcmo bgp p2d p2db vdd vss sw_cg
-XCGN t1p bgn cap_cmim w=2u l=2u
+XCGN t1p bgn cap_cmim w=1.83u l=1.83u
 XSGXN x2n bgn p1d p1db vdd vss sw_cg
 XSGCN vcmo bgn p2d p2db vdd vss sw_cg
 

@@ -9,13 +9,14 @@ wearable cardiac patch, where it digitizes tissue bio-impedance and body sound. 
 The loop is a cascade of two delaying integrators with distributed feedback and a resonator that places the
 noise-transfer zeros in band:
 
-    x1[n+1] = x1[n] + a1 (u[n] - v[n]) - g x2[n]     a1 = Cs1/Ci1 = 1/4, g = Cg/Ci1 = 0.0016
+    x1[n+1] = x1[n] + a1 (u[n] - v[n]) - g x2[n]     a1 = Cs1/Ci1 = 1/4, g = Cg/Ci1 = 0.0013
     x2[n+1] = x2[n] + b2 x1[n] - c2 v[n]            b2 = Cs2/Ci2 = 1/2, c2 = Cd2/Ci2 = 1/4
     v[n]    = sign(x2[n])
 
 Both integrators use current-mirror OTAs whose NMOS mirrors are frequency-dependent current mirrors: an rppd
 resistor from drain to gate of each diode device and a crossed MIM feedforward capacitor carry the
-high-frequency current around the mirror.
+high-frequency current around the mirror. OTA2 also carries a weak-inversion cross-coupled pair on its
+outputs, which raises its gain near zero output and narrows the resonator's dead band to 0.0001 FS.
 
 ```
              p1d          p1            p2 (top)                  p1d                   p2 fall
