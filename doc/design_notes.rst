@@ -172,8 +172,12 @@ close the outputs. A DC operating point with a behavioural CMFB put the supply c
      - 41.2
 
 The p1 loop with Cs2 attached reads 89.7 deg at 154 MHz at tt, and the p2 loop with Cs2 crosses at 73.8 MHz at
-ss_cold, so the 70 MHz crossover of the plan holds. ota1_offset gives a three-sigma offset of 2.56 mV over 20
-seeded mismatch samples at tt.
+ss_cold, so the 70 MHz crossover of the plan holds. ota1_offset reads OTA1's input offset in its p2 network
+with bench clocks (four pulse sources through 50 Ohm), a bench IB1 of 20 uA and VCMO through 1 kOhm: a
++-20 mV triangle at the input, and the offset is the input at which the output crosses zero, averaged over
+both slopes. Over 20 seeded mismatch samples at tt (``signoff sim signoff/atrivo.toml ota1_offset --corner tt
+--samples 20``) it gives -2.13 to +1.66 mV as mean minus and plus three sigma on the extracted OTA1, against
+a three-sigma figure of 2.56 mV on the schematic with the first deck.
 
 OTA2, common-mode loops and coefficients
 ----------------------------------------
@@ -623,6 +627,49 @@ SNDR budget at g = 0.0013, per -6 dBFS tone (0.177 V rms differential), at the w
 The budget closes at 71.5 dB, where g = 0.0016 with flat gains closed at 71.6 dB. The model of the next step
 replaces the OTA1 noise and distortion budgets with figures from the circuit.
 
+OTA1 layout
+-----------
+
+OTA1 with its CMFB is the one drawn block (``make layout``: ``layout/ota1.py`` places the kit's PCells one at
+a time with klayout.db and wires them; ``doc/ota1_layout.png`` is its picture). The cell is 80.5 um wide and
+74 um high. From the bottom:
+
+- The n-channel area: the bleed devices (NB1, NB2, 116u/4u a side) in four rows of 15 + 14 fingers in the
+  order NB1 NB2 NB2 NB1, the nbias diode, then the four mirror devices in one row, dummy ND1 NM1 NM2 ND2
+  dummy, each diode and its mirror on one gate bar. One ladder of p+ strips (two columns and five rails) ties
+  the whole area to the substrate and carries vss to the sources.
+- The two rppd resistors stand over their diodes, and the two feedforward MIMs sit on either side of the axis
+  of the pair over their drain trunks, one the mirror of the other.
+- The CMFB: each transmission gate has its n half below and its p half straight above, with the sense
+  capacitors below and the refresh capacitors above, the left half the mirror of the right. The output
+  sources sit beside them.
+- The input pair: twelve two-finger units of 20u/0.5u in the order ABBAABBAABBA (common centroid in one row)
+  with a dummy at each end, in an n-well ring.
+- The tail, split into two 36-finger rows, with the bias diode and the nbias source closing the rows.
+
+Drains, outputs and nbias run on Metal3 along the axis of the pair, so the two sides see the same wire. Every
+port is labelled on metal in the top cell. The two rppd and the two MIMs are placed symmetrically about that
+axis.
+
+The analog configuration (``signoff run signoff/ota1.toml``) runs the kit's DRC, LVS with Netgen (212
+finger devices from the layout against the 39 instances of ``ip/ota1.sp`` and ``ip/cmfb.sp``), extraction with
+Magic, the ota1_alone bench at the four corners, and the lu_b bench. A run of that configuration gave SIGNOFF
+PASS, with ota1_settle at 14.07 ns (tt), 13.58 ns (ss_cold), 15.33 ns (ss_hot) and 13.91 ns (ff_hot) against
+25 ns, and lu_b with 0 markers. The ota1_alone bench holds OTA1 alone in its p2 network with bench clocks, a
+bench IB1, 50 Ohm sources and its p2 load, and reads settling to 0.5 % after a 0.3 V differential step.
+
+The kit's LU.b flags only N+ that no grown tie touches at all, so a long N+ strip with a tie near one end
+passes it. ``layout/lu_b.py`` measures the rule by area: N+ active in the p-well, minus the substrate ties
+grown by 20 um (a 64-gon inside the circle), must leave nothing. It fails on a missing GDS or an empty layer,
+and checks that the layout holds as many gates as the extracted netlist under sign-off. The fault
+``bleed_ties_ends_only`` draws the three lower rails of the ladder without their p+ diffusion, so the
+bleed rows keep ties at their short ends only. On that copy the kit's deck (run once by hand with the kit's
+KLayout DRC on the faulted GDS) gave 0 LU.b violations, and lu_b gave 2 markers, so the row fails as it
+must; the sign-off run applies the patch and checks that lu_b fails.
+
+The extracted OTA1 carries one device a finger, so a whole-modulator record with it takes about 13
+CPU-minutes against 8 on the schematic.
+
 Design failures
 ---------------
 
@@ -693,3 +740,18 @@ Design failures
   limiter on the pair's tail let the typical ramp pass but cost 2 dB of boost and failed the same samples.
   The ramp's 10 ns step was the cause: with 2 ns steps every case passes, so main_fast uses 2 ns like
   main_slow (1 ns), and OTA2 carries no limiter.
+- The ota1_offset deck first let the OTA1 of the whole bias and clock cells run for several microseconds per
+  sample (about 96 CPU-seconds a sample on the extracted OTA1). Bench clocks, a bench IB1 and a 1.5 us
+  triangle read the same offset in about 17 CPU-seconds a sample.
+- Two p-channel PCells side by side each carry their own pSD, and the gap between them broke pSD.b. Each
+  group of p-channel devices now has one pSD rectangle over it.
+- Substrate and well ties that cross each other clashed at their ends (CntB.a1 and M1.c1). The tie contacts
+  sit on a fixed 0.5 um grid and keep 1.3 um from the strip ends.
+- The rppd's pSD came 0.29 um from the vdd rail's n+ tie; the rail was moved up by 0.2 um.
+- LVS first failed on the bleed devices, drawn as 15 + 15 and 14 + 14 fingers in their rows, which paired the
+  fingers of NB1 and NB2 wrongly. The rows were given 15 + 14 fingers each.
+- The ota1_alone bench found no operating point with p1 and p2 both low at the start; its clocks now start
+  with p1 high. It first held ctrl at a fixed level, which left the output common mode off VCMO; it now
+  holds ctrl at vbref + (CM - VCMO) through 1 GOhm, a bench servo at DC.
+- lu_b first read the GDS alone; it now also needs the cell under sign-off and reads the extracted netlist
+  that the run gives it, so a layout and a netlist that differ fail.
