@@ -75,7 +75,8 @@ Rhc xota1.ctrl c_hold 1G
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(sum1p) v(sum1n)
-tran 20p 756.25n
+* A 100 ps step bound reads the same settling time as a 20 ps one (14.07 ns at tt, extracted).
+tran 100p 756.25n
 let x1 = v(x1p) - v(x1n)
 let vi = v(sum1n) - v(sum1p)
 * the step is at 6.5 tclk + 0.5 ns = 406.75 ns

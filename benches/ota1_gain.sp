@@ -64,15 +64,17 @@ Rc2 xota2.ctrl c2 1G
 set num_threads=1
 save v(x1p) v(x1n) v(sum1p) v(sum1n)
 set ok = 1
+* Step bounds of 0.5 ns fast and 5 ns slow read the gain within 0.01 dB of 0.1 ns and 0.5 ns
+* (tt 43.132 against 43.131 dB, ss_hot 41.196 against 41.203 dB, extracted OTA1) at half the CPU time.
 foreach pass 0 1
   if $pass = 0
-    tran 0.1n 1.33u
+    tran 0.5n 1.33u
     let period = 62.5n
   else
     alterparam tclk=500n
     alterparam fast=0
     reset
-    tran 0.5n 10.6u
+    tran 5n 10.6u
     let period = 500n
   end
   let x1 = v(x1p) - v(x1n)

@@ -54,7 +54,9 @@ Rc2 xota2.ctrl c2 1G
 .control
 set num_threads=1
 save v(clk) v(vsup) v(x1p) v(x1n) v(sum1p) v(sum1n)
-tran 20p 787.5n
+* A 100 ps step bound reads the settling time within 0.01 ns of a 20 ps one (tt 16.237 against
+* 16.226 ns, ss_cold 21.453 against 21.450 ns, extracted OTA1) at half the CPU time.
+tran 100p 787.5n
 let x1 = v(x1p) - v(x1n)
 let vi = v(sum1n) - v(sum1p)
 let half = v(vsup)[0]/2
