@@ -18,7 +18,7 @@ corners: layout
 	  $(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner $$corner || exit 1; \
 	done
 
-# Each whole-modulator record takes about 8 CPU-minutes, and the samples run next to the
+# Each whole-modulator record takes about 10 CPU-minutes on the extracted OTA1, and the samples run next to the
 # mismatch-free record at each input. A sample more than 0.03 FS off its input is marked.
 # MC_FLAGS=--schematic keeps a drawn block on its schematic.
 MC_SAMPLES ?= 5

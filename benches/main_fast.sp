@@ -22,6 +22,9 @@ save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn
 * supplies ramped over 2 us in 2 ns steps (optran); the 20 start-up cycles then run from that operating point.
 * 10 ns steps stopped the ramp with "timestep too small" in most mismatch samples.
 optran 0 0 0 2n 6u 2u
+* reltol 3e-4 here reads the same bitstream and power as 1e-4 and the Cs2 sample error within 0.05 mV
+* (tt 0.268 against 0.220 mV, ss_cold 0.076 against 0.100 mV, extracted OTA1) at about 60 % of the CPU time.
+option reltol=3e-4
 tran 0.5n 13.8u
 
 let vin = v(vinp) - v(vinn)

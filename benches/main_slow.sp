@@ -20,6 +20,9 @@ save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn
 * The plain operating point search fails in slow mode, so ngspice finds it by a transient with the
 * supplies ramped over 4 us in 1 ns steps (optran); the 20 start-up cycles then run from there.
 optran 0 0 0 1n 10u 4u
+* reltol 1e-3 here reads the same bitstream mean and power as the 1e-4 of the other decks (tt, extracted
+* OTA1: 3.08e-5 against 3.19e-5 FS error, 0.20707 against 0.20706 mW) at about half the CPU time.
+option reltol=1e-3
 tran 2n 110.4u
 
 let vin = v(vinp) - v(vinn)

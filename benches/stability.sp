@@ -249,7 +249,11 @@ save v(vsup) v(sum1p) v(sum1n) v(sum2p) v(sum2n) v(x1p) v(x1n) v(x2p) v(x2n) v(x
 + v(xc1p2.ctrl) v(xc2p2.ctrl) v(xc1p1.ctrl) v(xc2p1.ctrl)
 
 * CLOCKED INTEGRATORS, FAST THEN SLOW
-tran 0.5n 7.3125u
+* reltol 1e-3 from here on, with step bounds of 2 ns here and 0.5 ns in the kicks, reads every phase
+* margin within 0.005 deg and every kick settling time within 0.6 ns of reltol 1e-4 with 0.5 ns and
+* 0.2 ns (tt, extracted OTA1), at about a third of the CPU time.
+option reltol=1e-3
+tran 2n 7.3125u
 set tplot = $curplot
 
 * RELEASE THE FIXTURE PINS
@@ -502,7 +506,7 @@ repeat 2
   foreach pin rb1c1 rb1c2 rb2c1 rb2c2
     alter @{$pin}[resistance] = 1k
   end
-  tran 0.2n 0.83u
+  tran 0.5n 0.83u
   let kx1_cm = (v(c2x1p)[0] + v(c2x1n)[0])/2
   let kx2_cm = (v(c2x2p)[0] + v(c2x2n)[0])/2
   echo "kick_x1_cm_$md = $&kx1_cm"
