@@ -147,29 +147,60 @@ output, ten times the 40 fF gate capacitance of a mirror device. PMOS sources of
 close the outputs. A DC operating point with a behavioural CMFB put the supply current at about 448 uA fast and
 115 uA slow at tt, above the 400 uA of the plan. The whole modulator stays at 0.76 mW fast.
 
-.. list-table:: OTA1 benches, schematic (``signoff sim signoff/atrivo.toml BENCH --corner CORNER``)
+.. list-table:: OTA1 benches, schematic (``signoff sim signoff/atrivo.toml BENCH --corner CORNER``, before OTA1
+   was drawn) against extracted OTA1 (the CI run of 2026-12-25)
    :header-rows: 1
 
    * - Bench and figure
      - tt
      - ss_cold
      - ss_hot
-   * - settle_fast, 0.3 V step to 0.5 % (ns)
+     - ff_hot
+   * - settle_fast, 0.3 V step to 0.5 % (ns), schematic
      - 13.56
      - 22.75
      - 20.77
-   * - pm_fast, lowest loop (deg)
+     - not run
+   * - settle_fast, extracted
+     - 16.24
+     - 21.45
+     - 20.19
+     - 12.38
+   * - pm_fast, lowest loop (deg), schematic
      - 88.5
      - 93.0
      - 94.0
-   * - pm_slow, lowest loop (deg)
+     - not run
+   * - pm_fast, extracted
+     - 86.1
+     - 90.5
+     - 91.6
+     - 84.1
+   * - pm_slow, lowest loop (deg), schematic
      - 84.8
      - 88.0
      - not run
-   * - ota1_gain, lowest over +-0.5 V (dB)
+     - not run
+   * - pm_slow, extracted
+     - 82.3
+     - 85.5
+     - 86.5
+     - 80.7
+   * - ota1_gain, lowest over +-0.5 V (dB), schematic
      - 43.1
      - 43.7
      - 41.2
+     - not run
+   * - ota1_gain, extracted
+     - 43.13
+     - 43.27
+     - 41.20
+     - 41.94
+
+The drawn OTA1 loses 2 to 3 deg of phase margin to the extracted wiring and its mirror-gate capacitance, and
+settles 2.7 ns slower at tt. At ss_cold it settles 1.3 ns faster than the schematic did, whose wire estimates
+were larger than the extracted loads there; the schematic figures above were taken before OTA2's
+positive-feedback pair and g = 0.0013, so they are not a like-for-like comparison of the layout alone.
 
 The p1 loop with Cs2 attached reads 89.7 deg at 154 MHz at tt, and the p2 loop with Cs2 crosses at 73.8 MHz at
 ss_cold, so the 70 MHz crossover of the plan holds. ota1_offset reads OTA1's input offset in its p2 network
@@ -188,8 +219,7 @@ the 22.7 fF mirror gate capacitance), and 10u/1u output sources. It draws about 
 gave 43.7 dB of gain over +-0.26 V at tt and 43.65 dB at ss_cold, and a fast-mode p2 kick that settles to
 0.1 % in 15 ns without overshoot.
 
-.. list-table:: stability bench, schematic (``signoff sim signoff/atrivo.toml stability --corner CORNER``),
-   lower of both modes
+.. list-table:: stability bench, extracted OTA1 (the CI run of 2026-12-25), lower of both modes
    :header-rows: 1
 
    * - Loop (deg)
@@ -198,46 +228,58 @@ gave 43.7 dB of gain over +-0.26 V at tt and 43.65 dB at ss_cold, and a fast-mod
      - ss_hot
      - ff_hot
    * - OTA2, lowest of both phases
-     - 85.8
-     - 88.1
-     - 89.1
-     - 85.0
+     - 85.5
+     - 87.9
+     - 88.7
+     - 84.7
    * - OTA1 common-mode loop
-     - 87.5
-     - 85.3
-     - 83.1
-     - 88.6
+     - 87.0
+     - 84.8
+     - 82.7
+     - 88.2
    * - OTA2 common-mode loop
-     - 85.2
-     - 84.2
-     - 84.2
      - 86.1
+     - 85.0
+     - 84.8
+     - 87.0
 
 The bench runs one clocked transient with MODE switched inside it, takes the end-of-p2 levels of both modes
-from it, and then breaks each loop in static fixtures held at those levels. At ss_cold the common-mode kicks
-take about 360 ns to settle to 1 %, against 105 to 135 ns at tt in slow mode, inside the bench's 400 ns window.
+from it, and then breaks each loop in static fixtures held at those levels. In the CI run the common-mode kicks
+settle to 1 % in 50 to 68 ns at tt in fast mode and 86 to 144 ns in slow mode, and in up to 194 ns at ss_cold
+in slow mode, inside the bench's 400 ns window (with the schematic OTA1 the slowest took about 360 ns at
+ss_cold).
 
-.. list-table:: coefficients bench, schematic (``signoff sim signoff/atrivo.toml coefficients --corner CORNER``)
+.. list-table:: coefficients bench, extracted OTA1 (the CI run of 2026-12-25)
    :header-rows: 1
 
    * - Coefficient (design value)
      - tt
      - ss_cold
+     - ss_hot
+     - ff_hot
    * - a1 (0.25)
      - 0.2477
-     - 0.2482
-   * - g (0.0016)
-     - 0.001547
-     - 0.001568
+     - 0.2481
+     - 0.2478
+     - 0.2472
+   * - g (0.0013)
+     - 0.001301
+     - 0.001320
+     - 0.001322
+     - 0.001300
    * - b2 (0.5)
-     - 0.4879
-     - 0.4886
+     - 0.4902
+     - 0.4897
+     - 0.4898
+     - 0.4921
    * - c2 (0.25)
-     - 0.2442
-     - 0.2443
+     - 0.2452
+     - 0.2449
+     - 0.2446
+     - 0.2455
 
-With the two Cg connections swapped (``tests/faults/cg_swapped.patch``) the bench reads g = -0.00157, so
-coef_g fails as it must.
+With the two Cg connections swapped (``tests/faults/cg_swapped.patch``) the bench reads g = -0.00129 to
+-0.00134 over the corners (the CI run), so coef_g fails as it must.
 
 Frequency-dependent mirrors against plain mirrors
 -------------------------------------------------
@@ -348,6 +390,39 @@ current, latch off) gives 5.8 nV/sqrt(Hz) at 1 GHz at the pair's drains referred
 density, weighted by the integrator window of the measured integration time (73 ps from the clock edge to the
 drains' fall to half the supply in a clocked copy), gives 469 uV rms against the 1 mV budget. The pair keeps
 its size. The estimate leaves out the noise of the regeneration phase.
+
+Mismatch of the whole modulator
+-------------------------------
+
+``make mc MC_JOBS=5`` ran once in a fresh clone outside CI (about 59 minutes of wall time and 263 CPU-minutes
+on this machine), while the main_fast deck still ran at reltol 1e-4 (see CI time below). It simulates the
+whole modulator in fast mode at tt with the extracted OTA1 at DC 0, +0.3 and -0.5 FS, once without mismatch
+and over five seeded mismatch samples, and then OTA1's offset over 20 samples. Over 200 cycles one bit moves
+the mean by 0.01 FS.
+
+.. list-table:: Bitstream means over five mismatch samples (``make mc``, extracted OTA1, tt, fast)
+   :header-rows: 1
+
+   * - DC input (FS)
+     - No mismatch
+     - Samples 1 to 5
+     - Largest error (FS)
+   * - 0
+     - 0.0000
+     - 0.0000 in all five
+     - 0.0000
+   * - +0.3
+     - 0.3000
+     - 0.3000, 0.3100, 0.3100, 0.3100, 0.3000
+     - 0.0097
+   * - -0.5
+     - -0.5000
+     - -0.5000, -0.5000, -0.4900, -0.5000, -0.5000
+     - 0.0104
+
+Every sample stays within one bit of its input, against 0.03 FS. Over the 18 records the supply power runs
+from 0.747 to 0.815 mW and the Cs2 sample error from 0.01 to 0.32 mV. OTA1's offset over the 20 samples is
+-2.13 to +1.66 mV as mean minus and plus three sigma (the same figure as the ota1_offset row).
 
 Crossings
 ---------
@@ -667,8 +742,56 @@ bleed rows keep ties at their short ends only. On that copy the kit's deck (run 
 KLayout DRC on the faulted GDS) gave 0 LU.b violations, and lu_b gave 2 markers, so the row fails as it
 must; the sign-off run applies the patch and checks that lu_b fails.
 
-The extracted OTA1 carries one device a finger, so a whole-modulator record with it takes about 13
-CPU-minutes against 8 on the schematic.
+The extracted OTA1 carries one device a finger (212 against 39 on the schematic), so every deck that holds it
+runs longer; the next section gives the CI time.
+
+CI time
+-------
+
+With the extracted OTA1 the CI's runs would have come to about 200 CPU-minutes, an estimate from single runs
+at tt on this machine (main_fast 15.6, main_slow 19.0 and stability 24.4 CPU-minutes, ota1_gain 5.8 and
+settle_fast 4.7).
+The stability deck holds seven OTA1 copies (the integrator and six fixtures), which all sit in its clocked
+transient. Each long deck was shortened and checked against its earlier setting at the same corner:
+
+.. list-table:: Deck settings for CI time (extracted OTA1, ``signoff sim signoff/atrivo.toml BENCH --corner CORNER -j 1``)
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Figure before / after
+     - CPU-s before / after (tt)
+   * - settle_fast
+     - step bound 20 ps to 100 ps
+     - 16.226 / 16.237 ns (tt), 21.450 / 21.453 ns (ss_cold)
+     - 280 / 76
+   * - ota1_alone
+     - step bound 20 ps to 100 ps
+     - 14.07 / 14.07 ns (tt)
+     - not kept / 28
+   * - ota1_gain
+     - step bounds 0.1 / 0.5 ns to 0.5 / 5 ns (fast / slow pass)
+     - 43.131 / 43.132 dB (tt), 41.203 / 41.196 dB (ss_hot)
+     - 348 / 171
+   * - stability
+     - reltol 1e-4 to 1e-3 from the clocked transient on, step bounds 0.5 / 0.2 ns to 2 / 0.5 ns
+     - every phase margin within 0.005 deg, kick settling within 0.6 ns (tt)
+     - 1462 / 543
+   * - main_slow
+     - reltol 1e-4 to 1e-3
+     - mean error 3.19e-5 / 3.08e-5 FS, power 0.20706 / 0.20707 mW (tt)
+     - 1141 / 625
+   * - main_fast
+     - reltol 1e-4 to 3e-4
+     - same bitstreams and power; Cs2 sample error 0.220 / 0.268 mV (tt), 0.100 / 0.076 mV (ss_cold)
+     - 937 / 582
+
+A step bound of 1 ns in main_fast saved only 8 % and a reltol of 1e-3 there moved the Cs2 sample error by
+0.13 mV, so main_fast keeps 0.5 ns and takes 3e-4. A coarser ota1_gain (1 / 10 ns) saved nothing more. The
+CI run of 2026-12-25 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took 22 minutes of wall time
+and 125 CPU-minutes (user and system), with make test's part at 1334 s; its longest single run was main_fast
+at ff_hot, about 10 minutes. On a 2-core machine the same 125 CPU-minutes would take about 63 minutes of wall
+time with both cores busy (an estimate; CI was not run on 2 cores).
 
 Design failures
 ---------------

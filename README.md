@@ -41,52 +41,60 @@ outputs, which raises its gain near zero output and narrows the resonator's dead
 
 ## Key parameters
 
-Every figure below is from the schematic (SG13G2 devices with junction areas and estimated wire loads, no
-layout), made by `signoff run signoff/atrivo.toml` (the CI run; per-corner values in
-`build/signoff/atrivo/spec/values.csv`) unless the run column names another. Min and max are over the four
-corners tt, ss_cold, ss_hot and ff_hot; typ is tt.
+Every figure below comes from the CI run of 2026-12-25 (`.ci/run` in a fresh clone; `signoff run
+signoff/atrivo.toml` and `signoff run signoff/ota1.toml`, per-corner values in
+`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The view column says what was
+simulated: "extracted" is OTA1 with its CMFB from the drawn layout (Magic extraction) with every other block
+on its schematic (SG13G2 devices with junction areas and estimated wire loads); "schematic" holds no drawn
+block. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ is tt.
 
-| Parameter | Limit | Min | Typ | Max | Unit | Run |
-|---|---|---|---|---|---|---|
-| SNDR, fast and slow mode, -6 dBFS | >= 70 | | | | dB | not built (real-number model) |
-| OTA1 phase margin, fast (lowest OTA1 loop) | >= 60 | 86.5 | 88.5 | 94.0 | deg | pm_fast |
-| OTA1 phase margin, slow | >= 60 | 83.1 | 84.8 | 89.0 | deg | pm_slow |
-| Settling, 0.3 V step to 0.5 %, fast | <= 25 | 11.3 | 13.6 | 22.8 | ns | settle_fast |
-| OTA1 DC gain over +-0.5 V | >= 35 | 41.2 | 43.1 | 43.7 | dB | ota1_gain |
-| Power, fast mode | <= 1.6 | | 0.762 | | mW | power_fast, tt only |
-| Power, slow mode | <= 0.5 | | 0.207 | | mW | power_slow, tt only |
-| Bitstream mean error, fast, DC -0.5 FS | <= 0.03 | 0.00034 | 0.00036 | 0.00040 | FS | main_fast |
-| Bitstream mean error, slow, DC +0.3 FS | <= 0.03 | | 0.000032 | | FS | main_slow, tt only |
-| OTA2 phase margin, lowest loop, both modes | >= 45 | 85.0 | 85.8 | 89.1 | deg | stability |
-| OTA1 common-mode loop phase margin | >= 45 | 83.1 | 87.5 | 88.6 | deg | stability |
-| OTA2 common-mode loop phase margin | >= 45 | 84.2 | 85.2 | 86.0 | deg | stability |
-| Bias start-up, worst of six cases | <= 20 | 1.03 | 1.52 | 2.53 | us | bias_start |
-| OTA1 offset, three sigma of 20 mismatch samples | +-15 | | 2.56 | | mV | ota1_offset, tt |
-| Loop coefficient a1 (0.25) | 0.24 to 0.26 | 0.2473 | 0.2477 | 0.2482 | | coefficients |
-| Resonator coefficient g (0.0016) | 0.0012 to 0.0020 | 0.001547 | 0.001547 | 0.001572 | | coefficients |
-| Loop coefficient b2 (0.5) | 0.47 to 0.53 | 0.4870 | 0.4879 | 0.4886 | | coefficients |
-| Loop coefficient c2 (0.25) | 0.235 to 0.265 | 0.2437 | 0.2442 | 0.2443 | | coefficients |
-| Cs1 p2 path R x C, to VREFP / VREFN | <= 1 | 0.20 | 0.34 / 0.26 | 0.50 / 0.55 | ns | switches |
-| Input switch Ron spread, 0.35 to 0.85 V | <= 0.8 | 0.09 | 0.23 | 0.64 | kOhm | switches |
-| Cs2 sample error, differential | <= 1 | 0.014 | 0.32 | 0.32 | mV | main_fast |
-| Comparator decision, 1 mV | <= 5 | 0.38 | 0.56 | 1.20 | ns | comparator |
-| Clock non-overlap | >= 0.3 | 0.50 | 0.64 | 0.98 | ns | clockgen |
-| Clock time lost a half period | <= 3 | 0.54 | 0.69 | 1.05 | ns | clockgen |
-| Bitstream mean at DC 0 / +0.3 / -0.5 FS, fast | | | 0 / 0.3 / -0.5 | | FS | `make typ` |
-| Bitstream mean at DC 0 / +0.3 / -0.5 FS, slow | | | 0 / 0.3 / -0.5 | | FS | `make typ MODE=slow` |
-| FDCM against plain mirrors, phase margin fast / slow | | | 88.4 / 82.2 against 73.3 / 67.5 | | deg | `make fdcm` (fdcm_compare, tt) |
-| FDCM against plain mirrors, unity-gain frequency fast / slow | | | 97.9 / 50.2 against 110.2 / 57.0 | | MHz | `make fdcm` (fdcm_compare, tt) |
-| Ideal-loop SQNR at -6 dBFS, with / without the resonator (40 dB OTAs) | | | 73.4 / 70.2 | | dB | `python3 model/ideal_loop.py` (model) |
+| Parameter | Limit | Min | Typ | Max | Unit | View | Run |
+|---|---|---|---|---|---|---|---|
+| SNDR, fast and slow mode, -6 dBFS | >= 70 | | | | dB | | not built (real-number model) |
+| OTA1 phase margin, fast (lowest OTA1 loop) | >= 60 | 84.1 | 86.1 | 91.6 | deg | extracted | pm_fast |
+| OTA1 phase margin, slow | >= 60 | 80.7 | 82.3 | 86.5 | deg | extracted | pm_slow |
+| Settling, 0.3 V step to 0.5 %, fast | <= 25 | 12.38 | 16.24 | 21.45 | ns | extracted | settle_fast |
+| OTA1 DC gain over +-0.5 V | >= 35 | 41.2 | 43.1 | 43.3 | dB | extracted | ota1_gain |
+| OTA1 alone, settling to 0.5 %, fast | <= 25 | 13.58 | 14.07 | 15.33 | ns | extracted | ota1_alone (`signoff/ota1.toml`) |
+| Power, fast mode | <= 1.6 | | 0.763 | | mW | extracted | main_fast, tt only |
+| Power, slow mode | <= 0.5 | | 0.207 | | mW | extracted | main_slow, tt only |
+| Bitstream mean error, fast, DC -0.5 FS | <= 0.03 | 0.00033 | 0.00037 | 0.00040 | FS | extracted | main_fast |
+| Bitstream mean error, slow, DC +0.3 FS | <= 0.03 | | 0.000031 | | FS | extracted | main_slow, tt only |
+| OTA2 phase margin, lowest loop, both modes | >= 45 | 84.7 | 85.5 | 88.7 | deg | extracted | stability |
+| OTA1 common-mode loop phase margin | >= 45 | 82.7 | 87.0 | 88.2 | deg | extracted | stability |
+| OTA2 common-mode loop phase margin | >= 45 | 84.8 | 86.1 | 87.0 | deg | extracted | stability |
+| OTA2 boost near zero output, worse mode | <= 12 | 6.65 | 8.78 | 9.23 | dB | schematic | ota2_gain |
+| Bias start-up, worst of six cases | <= 20 | 1.03 | 1.52 | 2.53 | us | schematic | bias_start |
+| OTA1 offset, mean -/+ three sigma of 20 mismatch samples | +-15 | -2.13 | | +1.66 | mV | extracted | ota1_offset, tt |
+| Comparator offset, mean -/+ three sigma of 20 samples, untrimmed | +-50 | -21.4 | | +22.3 | mV | schematic | comparator_offset, tt |
+| Comparator input noise (estimate from `.noise`) | <= 1000 | 403 | 469 | 560 | uV rms | schematic | comparator_noise |
+| Loop coefficient a1 (0.25) | 0.24 to 0.26 | 0.2472 | 0.2477 | 0.2481 | | extracted | coefficients |
+| Resonator coefficient g (0.0013) | 0.000975 to 0.001625 | 0.001300 | 0.001301 | 0.001322 | | extracted | coefficients |
+| Loop coefficient b2 (0.5) | 0.47 to 0.53 | 0.4897 | 0.4902 | 0.4921 | | extracted | coefficients |
+| Loop coefficient c2 (0.25) | 0.235 to 0.265 | 0.2446 | 0.2452 | 0.2455 | | extracted | coefficients |
+| Cs1 p2 path R x C, to VREFP / VREFN | <= 1 | 0.28 / 0.20 | 0.34 / 0.26 | 0.50 / 0.55 | ns | schematic | switches |
+| Input switch Ron spread, 0.35 to 0.85 V | <= 0.8 | 0.09 | 0.23 | 0.64 | kOhm | schematic | switches |
+| Cs2 sample error, differential | <= 1 | 0.016 | 0.268 | 0.268 | mV | extracted | main_fast |
+| Comparator decision, 1 mV | <= 5 | 0.38 | 0.56 | 1.20 | ns | schematic | comparator |
+| Clock non-overlap | >= 0.3 | 0.50 | 0.64 | 0.98 | ns | schematic | clockgen |
+| Clock time lost a half period | <= 3 | 0.54 | 0.69 | 1.05 | ns | schematic | clockgen |
+| LU.b by area, markers | <= 0 | | 0 | | | layout | lu_b (`signoff/ota1.toml`, no corner) |
+| Bitstream mean at DC 0 / +0.3 / -0.5 FS, fast, five mismatch samples | 0.03 off | | 0 / 0.3 to 0.31 / -0.5 to -0.49 | | FS | extracted | `make mc` (design notes) |
+| FDCM against plain mirrors, phase margin fast / slow | | | 88.4 / 82.2 against 73.3 / 67.5 | | deg | schematic, before OTA1 was drawn | `make fdcm` (fdcm_compare, tt) |
+| FDCM against plain mirrors, unity-gain frequency fast / slow | | | 97.9 / 50.2 against 110.2 / 57.0 | | MHz | schematic, before OTA1 was drawn | `make fdcm` (fdcm_compare, tt) |
+| Resonator dead band, every corner and mode (gains from ota1_gain and ota2_gain) | <= 0.0001 | | 0.0001 | | FS | model | `python3 model/ideal_loop.py` |
+| Ideal-loop SQNR at -6 dBFS, g = 0.0013, circuit gains against swing, worst corner | | | 73.04 | | dB | model | `python3 model/ideal_loop.py` |
 
 ![x1, x2 and BS of the whole modulator in fast mode at tt](doc/main_fast_tt.png)
 
-The plot shows both integrator outputs and the bitstream of the main_fast record at tt (schematic, DC -0.5
-FS). It is generated by `python3 doc/plots.py build/signoff/atrivo/spec/main_fast/tt` after a run.
+The plot shows both integrator outputs and the bitstream of the main_fast record at tt in the CI run
+(extracted OTA1, DC -0.5 FS). It is generated by `python3 doc/plots.py build/signoff/atrivo/spec/main_fast/tt`
+after a run.
 
 The design notes (`doc/design_notes.rst`) hold the block figures, the crossings of supply, temperature and
-passives, and every design failure with its cause and fix. Still open: the SNDR, agreement and decimator rows
-and the parts listed in `signoff/pending`, the 19 ns settling target at ss_cold and ss_hot (the 25 ns limit is
-met), and the dead band that the resonator holds around zero input.
+passives, the mismatch runs, and every design failure with its cause and fix. Still open: the SNDR, agreement
+and decimator rows and the other parts listed in `signoff/pending`, among them the 19 ns settling target at
+ss_cold and ss_hot (the 25 ns limit is met) and the stability bench's fixtures at ff, 1.32 V, -20 C.
 
 ## Layout
 
@@ -112,10 +120,11 @@ Two latch-up and spacing rules of the specification are covered as follows:
 |---|---|
 | Schematic | every block as SG13G2 transistors, rppd and cap_cmim, with junction areas; the blocks not yet drawn carry estimated wire loads |
 | Schematic simulation | block benches and the whole modulator at the four corners of the specification, in CI |
-| Crossings of supply, temperature and passives | run once outside CI for each block's shortest bench (design notes) |
+| Crossings of supply, temperature and passives | run once outside CI for each block's shortest bench and the stability bench (design notes); the stability bench gives no figure at ff, 1.32 V, -20 C (pending) |
+| Mismatch | OTA1 and comparator offset rows over 20 samples in CI; `make mc` over the whole modulator run once outside CI (design notes) |
 | Real-number model, SNDR rows | not built; `sndr_fast`, `sndr_slow` and `agree` are pending |
 | Decimator, its bench and flow | not built; the `decim_` rows are pending |
-| Layout | OTA1 with its CMFB drawn (`layout/ota1.py`, below); the other blocks are schematics |
+| Layout | OTA1 with its CMFB drawn (`layout/ota1.py`, Layout section above); the other blocks are schematics |
 | DRC, LVS, extraction of OTA1 | the kit's DRC, Netgen LVS and Magic extraction in `signoff run signoff/ota1.toml`, in CI |
 | Extracted simulation | every bench that holds OTA1 simulates its extracted netlist, in CI |
 | Latch-up rule LU.b by area | `layout/lu_b.py`, row lu_b in `signoff/ota1.toml`, with a planted layout fault, in CI |
