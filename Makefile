@@ -58,8 +58,21 @@ extract: layout
 	$(SIGNOFF) extract signoff/ota1.toml ota1
 	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
 
+# REAL-NUMBER MODEL
+# The sndr bench simulates the blocks at tt and runs the model; the sweep then reuses its parameters for the
+# -6 dBFS spectrum and SNDR against level. Without MODE on the command line both modes run.
+SNDR_OUT := build/sndr
+SNDR_MODES := $(if $(filter command line,$(origin MODE)),$(MODE),fast slow)
+
+sndr: layout
+	@for mode in $(SNDR_MODES); do \
+	  $(SIGNOFF) sim $(CONFIG) sndr_$$mode --corner tt --out $(SNDR_OUT)/$$mode/signoff || exit 1; \
+	  python3 -m model.sweep $(SNDR_OUT)/$$mode/signoff/spec/sndr_$$mode/tt $(SNDR_OUT)/$$mode --mode $$mode \
+	    || exit 1; \
+	done
+
 # NOT BUILT YET
-sndr datasheet:
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

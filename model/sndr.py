@@ -1,0 +1,107 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas.records import RecordError  # noqa: E402
+from meas.spectrum import analyse  # noqa: E402
+from model import blocks, run  # noqa: E402
+
+OSR = 64
+# DC inputs of the dead-band scan, FS, on both sides of zero
+DEAD_BAND_INPUTS = (0.00005, 0.0001, 0.00015, 0.0002, 0.0003, 0.0004, 0.0005, 0.0007, 0.001)
+DEAD_BAND_CYCLES = 2 ** 18
+
+
+def tone(amplitude=0.5, bin_=run.TONE_BIN):
+    return {"amplitude": amplitude, "tone_bin": float(bin_), "points": float(run.POINTS), "dc": 0.0,
+            "seed": run.SEED}
+
+
+def spectrum_figures(bits, bin_=run.TONE_BIN):
+    return analyse(bits[run.LEAD:run.LEAD + run.POINTS], OSR, "hann", bin_)
+
+
+def dead_band(runner, folder, params):
+    """Largest scanned DC input whose bitstream mean stays below half of it, either sign.
+
+    The comparator's mismatch offset moves the loop's zero by (g/a1) x offset without widening
+    the dead band, so the scan holds the systematic offset alone.
+    """
+    settings = dict(params, cmp_mismatch_v=0.0, amplitude=0.0, tone_bin=1.0, points=float(run.POINTS),
+                    seed=run.SEED)
+    worst = DEAD_BAND_INPUTS[0]
+    means = {}
+    for level in DEAD_BAND_INPUTS:
+        for sign in (1, -1):
+            bits, _ = run.record(runner, folder, f"dc_{sign * level:+.5f}", dict(settings, dc=sign * level),
+                                 run.LEAD + DEAD_BAND_CYCLES)
+            mean = float(np.mean(bits[run.LEAD:]))
+            means[sign * level] = mean
+            if sign * mean < level / 2:
+                worst = max(worst, level)
+    return worst, means
+
+
+def write_params(path, params):
+    with open(path, "w") as output:
+        for name, value in params.items():
+            output.write(f"{name} = {value!r}\n")
+
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=":
+            raise blocks.BlockError(f"{path}:{number}: not 'name = value'")
+        params[fields[0]] = int(fields[2]) if fields[2].isdigit() else float(fields[2])
+    return params
+
+
+def bench(mode):
+    place = blocks.corner()
+    folder = place["dir"]
+    params = blocks.measure(mode, place)
+    write_params(folder / "params.txt", params)
+    print(f"# model parameters at {place['name']}, {mode} mode; OTA1 noise is an estimate from .noise")
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+
+    runner = run.build(folder / "verilator_model", "verilator")
+    bits, peaks = run.record(runner, folder, "tone", dict(params, **tone()))
+    figures = spectrum_figures(bits)
+    for name, value in peaks.items():
+        print(f"{name} = {value:.4f}")
+    print(f"sndr_db = {figures['sndr_db']:.2f}")
+    print(f"sfdr_db = {figures['sfdr_db']:.2f}")
+    print(f"signal_dbfs = {figures['signal_dbfs']:.2f}")
+
+    width, means = dead_band(runner, folder, params)
+    for level, mean in means.items():
+        print(f"# dead band scan: DC {level:+.5f} FS, mean {mean:+.6f} FS")
+    print(f"deadband_fs = {width:.5f}")
+
+    # Icarus runs the same record at the typical corner; the bitstreams must match bit for bit.
+    if place["name"] == "tt":
+        icarus = run.build(folder / "icarus_model", "icarus")
+        other, _ = run.record(icarus, folder, "tone_icarus", dict(params, **tone()))
+        print(f"sim_diff_bits = {int(np.sum(other != bits))}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.sndr")
+    parser.add_argument("mode", choices=sorted(blocks.MODES))
+    options = parser.parse_args(argv)
+    try:
+        return bench(options.mode)
+    except (blocks.BlockError, run.ModelError, RecordError) as error:
+        print(f"model.sndr: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
