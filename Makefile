@@ -5,7 +5,7 @@ MODE ?= fast
 CORNERS := tt ss_cold ss_hot ff_hot
 INPUTS := 0,0.3,-0.5
 
-.PHONY: typ corners mc switches fdcm layout extract sndr datasheet test pytest signoff
+.PHONY: typ corners mc switches fdcm layout extract decim sndr datasheet test pytest signoff
 
 # WHOLE MODULATOR AT TYPICAL
 # OTA1 is drawn, so these runs simulate its extracted netlist and first draw it.
@@ -57,6 +57,12 @@ layout:
 extract: layout
 	$(SIGNOFF) extract signoff/ota1.toml ota1
 	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
+
+# DECIMATOR
+# RTL bench in Icarus and Verilator around the model, then the OpenROAD flow at the slow and fast corners
+decim:
+	$(SIGNOFF) sim $(CONFIG) decim_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) decim_flow --corner tt
 
 # NOT BUILT YET
 sndr datasheet:

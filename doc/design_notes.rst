@@ -793,6 +793,155 @@ and 125 CPU-minutes (user and system), with make test's part at 1334 s; its long
 at ff_hot, about 10 minutes. On a 2-core machine the same 125 CPU-minutes would take about 63 minutes of wall
 time with both cores busy (an estimate; CI was not run on 2 cores).
 
+Decimator
+---------
+
+The bitstream is filtered and decimated by 16 in a sinc3 filter, ``rtl/atrivo_decim.sv`` (module
+``atrivo_decim``), synthesised to sg13g2_stdcell. It runs on the modulator clock and gives one 13-bit
+signed word every 16 clocks, which is 1 MHz in fast mode and 125 kHz in slow mode, four times the Nyquist
+rate of OSR 64.
+
+.. list-table:: Ports of atrivo_decim
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk
+     - in
+     - 1
+     - Modulator clock, 16 MHz (fast) or 2 MHz (slow)
+   * - rst_n
+     - in
+     - 1
+     - Reset, active low, asserted asynchronously and released synchronously with the rising edge of clk
+   * - bs
+     - in
+     - 1
+     - Bitstream, 1 = +1 and 0 = -1, sampled on the falling edge of clk
+   * - dout
+     - out
+     - 13
+     - Filter output, two's complement, -4096 to +4095, held from one strobe to the next
+   * - dout_valid
+     - out
+     - 1
+     - High for one clock in every 16, from the rising edge that loads a new dout
+
+The filter is H(z) = ((1 - z^-16) / (1 - z^-1))^3, 46 taps with a sum of 4096. Three integrators run at
+the clock rate and three combs at the output rate, all in 14-bit two's complement that wraps. Every true
+output lies between -4096 and +4096 and fits in 14 bits, so the wrapped integrators still give exact comb
+outputs. Only +4096 (46 ones in a row) leaves the 13-bit range. It shows as bits 13 and 12 differing and is
+held at +4095. The word that goes out with a strobe at rising edge e is the sum of h[j] x[e - 3 - j] over
+the 46 taps, where x[n] is the bit integrated at rising edge n (+1 or -1). The newest bit of a word was
+therefore sampled on the falling edge 3.5 clocks before its strobe.
+
+The comparator changes BS shortly after the rising edge of CLK (clkc follows p2d) and holds it until its
+next decision, so the decimator takes bs on the falling edge, in the middle of that window, and the rest of
+the logic runs on the rising edge. The half-period path from bs into that register is the worst setup
+path, with about 23 ns of slack when bs arrives 8 ns after the rising edge.
+
+Reset clears the integrators, the combs, the phase counter, dout and dout_valid. The input register is data
+only and carries no reset. rst_n must be released synchronously with the rising edge of clk, from the
+system's reset synchroniser. The first strobe comes on the 16th rising edge after the release. The window
+starts with zeros at the release, so the first three words cover part of it, and the fourth is the first
+full word.
+
+Testbench
+~~~~~~~~~
+
+``tb/atrivo_decim_tb.sv`` drives the decimator from the real-number model (``model/atrivo_model.sv``, its
+built-in typical parameters and -6 dBFS tone, no plusargs). Its bs changes 2 ns after each rising edge, as
+the comparator's does, and the outputs are read on the falling edge. The bench:
+
+- computes the 46 taps by convolving three rows of 16 ones, keeps the bits that the decimator integrated,
+  and compares every word with the direct convolution of the last 46 of them, saturated like the RTL;
+- checks that dout_valid is high on exactly every 16th rising edge after the release, and counts a missing
+  or extra strobe as a failure;
+- runs the model for 65536 clocks, resets the decimator in the middle of the stream, then drives runs of 128
+  zeros, 128 ones, 100 zeros, 100 ones and 128 zeros, and compares the 36 words they give with typed-in
+  values (worked out apart from the bench) that include -4095, -4096, +4094 and the held +4095;
+- counts every output bit that is x or z at each falling edge from the first clock on, through both resets
+  (only Icarus can see them).
+
+``tb/decim_bench.sh`` is the decim_bench command. It lints the RTL with Verilator (-Wall, warnings counted),
+builds and runs the bench in Icarus Verilog 13 and in Verilator 5 (``--binary --timing``, two build jobs)
+under ``$SIGNOFF_DIR``, and prints failures (mismatched words of both simulators together) and
+unknown_outputs (from Icarus). It exits non-zero when a source is missing, a build or a run fails, or a
+count is missing from a log. Rows decim_bench and decim_reset judge those two figures.
+
+The planted fault ``decim_no_saturation`` drops the saturation. On a copy with the patch applied, decim_bench
+gave failures = 16, which are the eight words of +4096 in the long runs of ones, read as -4096 by each
+simulator.
+
+Flow
+~~~~
+
+``flow/decim_flow.sh RUN_FOLDER`` runs the kit's stock OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2,
+targets finish and drc) with ``flow/config.mk`` and ``flow/atrivo_decim.sdc``. Every file it writes,
+temporary files included, stays under the run folder, and it clears an earlier run there first. The
+settings follow the kit's notes:
+
+- CORNERS = slow fast, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) sg13g2_stdcell libraries,
+  and HOLD_SLACK_MARGIN = 0.1 ns, so that the flow repairs both corners.
+- The SDC sets a 62.5 ns clock, set_timing_derate -early 0.95 and -late 1.05, a setup uncertainty of
+  0.25 ns and a hold uncertainty of 0.05 ns. bs arrives 0.5 to 8 ns and rst_n up to 12.5 ns after the
+  rising edge, and the outputs are budgeted 12.5 ns.
+- CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100 for the Liberty fanout limit of 8, tracks at 0.48 um in x
+  and 0.42 um in y on Metal1 to Metal5, a global routing adjustment of 0.3, and fill without decap cells.
+
+A hook at the end of the flow (``flow/final_report.tcl``) writes the worst setup and hold slack of each
+corner, the antenna nets and the unrouted nets. The decim_flow command reads that report, the router's DRC
+report (checked against the count in its log), and the KLayout DRC of the GDS with the kit's minimal deck.
+The deck's density and coverage rules (15 markers on the block, for Activ, GatPoly and each metal) belong to
+the filled chip and are printed apart as density_markers. violations is the sum of the router's markers,
+the deck's other markers, the antenna nets and the unrouted nets. A missing report or an unreadable line
+stops the command with no figure.
+
+Timing the routed netlist at one corner at a time in OpenSTA (its own SDC and SPEF) gave the same slacks at
+the slow corner and 23.091 / 0.126 ns at the fast corner, within 10 ps of the flow's figures with both corners loaded.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/atrivo.toml decim_bench --corner tt`` and ``signoff sim signoff/atrivo.toml
+decim_flow --corner tt`` (``make decim``) on the merged model:
+
+.. list-table:: Decimator figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row and limit
+   * - Mismatched words, Icarus and Verilator (4133 words each)
+     - 0
+     - decim_bench, at most 0
+   * - Unknown output bits after reset (Icarus)
+     - 0
+     - decim_reset, at most 0
+   * - Worst setup slack, slow / fast
+     - 23.177 / 23.083 ns
+     - decim_setup, at least 0
+   * - Worst hold slack, slow / fast
+     - 0.371 / 0.121 ns
+     - decim_hold, at least 0
+   * - Router DRC, KLayout DRC, antenna nets, unrouted nets
+     - 0, 0, 0, 0 (and 15 density markers)
+     - decim_route, at most 0
+   * - Cells (without fill), area, utilisation
+     - 907, 13550 um^2, 42 %
+     -
+   * - Flip-flops, clock buffers, repair buffers
+     - 103, 25, 59
+     -
+   * - Die
+     - 214.8 x 214.8 um
+     -
+   * - CPU time (user and system), decim_bench / decim_flow
+     - 36 s / 171 s
+     -
+
 Design failures
 ---------------
 
@@ -878,3 +1027,15 @@ Design failures
   holds ctrl at vbref + (CM - VCMO) through 1 GOhm, a bench servo at DC.
 - lu_b first read the GDS alone; it now also needs the cell under sign-off and reads the extracted netlist
   that the run gives it, so a layout and a netlist that differ fail.
+- The decimator first took bs on the rising edge of clk. The comparator changes BS just after that edge,
+  so the register would have raced the comparator's own delay. bs is now taken on the falling edge.
+- The first flow charged the 0.25 ns clock uncertainty to hold as well, and the repair put in 170 hold
+  buffers. With 0.05 ns for hold the flow adds 59 repair buffers in all, and the hold slack is 0.12 ns at the
+  fast corner.
+- The bench first read a word cleared by the second reset, which came 2 ns after the rising edge that had
+  loaded it, and counted it as a missing strobe. A reset that comes between an edge and its check now
+  clears that check too.
+- The first decim_bench linted the RTL with warnings as errors. With the saturation fault applied the lint
+  stopped the bench with no figure, which is no catch, so the lint warnings are now counted and printed.
+- Yosys keeps a cache of the merged Liberty files in the temporary folder. The flow script sets TMPDIR to a
+  folder of the run, so nothing of one run is left for the next.

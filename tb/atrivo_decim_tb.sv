@@ -2,17 +2,18 @@
 
 module atrivo_decim_tb;
 
+  localparam int Ratio       = 16;
   localparam int Taps        = 46;
   localparam int Latency     = 3;     // the newest bit of a word was integrated three rising edges before its strobe
   localparam real DriveDelay = 2.0;   // ns after the rising edge, as the comparator and a reset synchroniser give
-  localparam int Ratio       = 16;
   localparam int ModelWords  = 4096;
   localparam int ResetClocks = 8;
   localparam int MaxReports  = 10;
 
   // RUNS AFTER THE SECOND RESET
-  // Levels and lengths of the runs, and the words they give from a cleared decimator. The words are the
-  // partial sums of the kernel over the window, with +4096 held at +4095.
+  // Levels and lengths of the runs, and the words they give from a cleared decimator. Each word is the sum
+  // of the kernel's taps with the signs of the bits in its window (zero before the release), with +4096
+  // held at +4095. The words were worked out apart from this bench, not by its convolution.
   localparam int Runs       = 5;
   localparam int TypedWords = 36;
 

@@ -28,7 +28,7 @@ count() {
 for source in "${sources[@]}"; do
   [ -f "$source" ] || fail "$source is missing"
 done
-command -v iverilog >/dev/null || fail "iverilog is not installed"
+command -v iverilog >/dev/null && command -v vvp >/dev/null || fail "Icarus Verilog (iverilog, vvp) is not installed"
 command -v verilator >/dev/null || fail "verilator is not installed"
 
 # RTL LINT

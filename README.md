@@ -92,8 +92,8 @@ The plot shows both integrator outputs and the bitstream of the main_fast record
 after a run.
 
 The design notes (`doc/design_notes.rst`) hold the block figures, the crossings of supply, temperature and
-passives, the mismatch runs, and every design failure with its cause and fix. Still open: the SNDR, agreement
-and decimator rows and the other parts listed in `signoff/pending`, among them the 19 ns settling target at
+passives, the mismatch runs, and every design failure with its cause and fix. Still open: the SNDR and agreement
+rows and the other parts listed in `signoff/pending`, among them the 19 ns settling target at
 ss_cold and ss_hot (the 25 ns limit is met) and the stability bench's fixtures at ff, 1.32 V, -20 C.
 
 ## Layout
@@ -123,7 +123,7 @@ Two latch-up and spacing rules of the specification are covered as follows:
 | Crossings of supply, temperature and passives | run once outside CI for each block's shortest bench and the stability bench (design notes); the stability bench gives no figure at ff, 1.32 V, -20 C (pending) |
 | Mismatch | OTA1 and comparator offset rows over 20 samples in CI; `make mc` over the whole modulator run once outside CI (design notes) |
 | Real-number model, SNDR rows | not built; `sndr_fast`, `sndr_slow` and `agree` are pending |
-| Decimator, its bench and flow | not built; the `decim_` rows are pending |
+| Decimator | sinc3 by 16 in SystemVerilog (`rtl/`), its bench in Icarus and Verilator around the model (`tb/`), and the stock OpenROAD flow at the slow and fast corners (`flow/`), rows `decim_` in CI (design notes) |
 | Layout | OTA1 with its CMFB drawn (`layout/ota1.py`, Layout section above); the other blocks are schematics |
 | DRC, LVS, extraction of OTA1 | the kit's DRC, Netgen LVS and Magic extraction in `signoff run signoff/ota1.toml`, in CI |
 | Extracted simulation | every bench that holds OTA1 simulates its extracted netlist, in CI |
@@ -145,11 +145,13 @@ missing and calls `make test`. Other targets:
     make mc           # whole modulator at DC 0, +0.3, -0.5 FS over 5 mismatch samples (MC_SAMPLES, MC_JOBS), then OTA1's offset over 20
     make switches     # switch bench at ss_cold
     make fdcm         # frequency-dependent against plain mirrors
+    make decim        # decimator bench in Icarus and Verilator, then its OpenROAD flow
 
 `make sndr` and `make datasheet` are not built yet and fail with that message.
 
 The project needs these tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's
-PCells, Magic, Netgen, Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the sign-off command that judges every row of the specification. The last line
+PCells, Magic, Netgen, Python 3.11 with NumPy and pytest, GNU make, Icarus Verilog, Verilator with g++, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off command that judges every row of the specification. The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, which CI prints.
 
@@ -162,6 +164,9 @@ failed is listed in `signoff/pending`, which CI prints.
 | `meas/` | Python measurement code run after the benches (bitstream mean, settling, spectrum) |
 | `layout/` | the drawing script of OTA1 with its CMFB, and our own LU.b check |
 | `model/` | the ideal loop that sized the capacitors and the dead band |
+| `rtl/` | the sinc3 decimator |
+| `tb/` | the decimator's testbench and the script that runs it in both simulators |
+| `flow/` | the decimator's OpenROAD flow script, its configuration, constraints and report hook |
 | `tests/` | measurement tests with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the modulator, and OTA1 alone with its layout), the specification's locked limits, and the pending list |
 | `doc/` | design review, design notes, and the plots and layout picture shown here |
