@@ -5,7 +5,7 @@ MODE ?= fast
 CORNERS := tt ss_cold ss_hot ff_hot
 INPUTS := 0,0.3,-0.5
 
-.PHONY: typ corners mc switches fdcm layout extract sndr datasheet test pytest signoff
+.PHONY: typ corners mc switches fdcm layout extract decim sndr datasheet test pytest signoff
 
 # WHOLE MODULATOR AT TYPICAL
 # OTA1 is drawn, so these runs simulate its extracted netlist and first draw it.
@@ -70,6 +70,12 @@ sndr: layout
 	  python3 -m model.sweep $(SNDR_OUT)/$$mode/signoff/spec/sndr_$$mode/tt $(SNDR_OUT)/$$mode --mode $$mode \
 	    || exit 1; \
 	done
+
+# DECIMATOR
+# RTL bench in Icarus and Verilator around the model, then the OpenROAD flow at the slow and fast corners
+decim:
+	$(SIGNOFF) sim $(CONFIG) decim_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) decim_flow --corner tt
 
 # NOT BUILT YET
 datasheet:
