@@ -76,6 +76,92 @@ def write_settle(folder, time, output, notes=None):
     return path
 
 
+# PER-CORNER VALUES OF A SIGN-OFF RUN
+CORNER_SPEC = """\
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss_cold"
+
+[[corner]]
+name = "ss_hot"
+
+[[corner]]
+name = "ff_hot"
+
+[[spec]]
+name = "gain"
+figure = "gain.gain_db"
+min = 35
+unit = "dB"
+
+[[spec]]
+name = "settle"
+figure = "settle.settle_ns"
+max = 25
+unit = "ns"
+
+[[spec]]
+name = "coef"
+figure = "coefficients.a1"
+min = 0.24
+max = 0.26
+
+[[spec]]
+name = "coef_past"
+figure = "coefficients.b2"
+min = 0.24
+max = 0.26
+
+[[spec]]
+name = "offset"
+figure = "offset.offset_mv"
+min = -15
+max = 15
+unit = "mV"
+samples = 20
+statistic = "3sigma"
+
+[[spec]]
+name = "unmeasured"
+figure = "missing.figure"
+max = 1
+"""
+
+# The lowest gain and the highest settling time sit at ss_cold, and the opposite extremes at ff_hot.
+# coef is nearest its min at ss_cold; coef_past lies furthest past its max at ss_hot.
+CORNER_VALUES = [
+    ("gain", "tt", "43.1", "dB", "schematic"),
+    ("gain", "ss_cold", "41.2", "dB", "schematic"),
+    ("gain", "ss_hot", "42.7", "dB", "schematic"),
+    ("gain", "ff_hot", "44.0", "dB", "schematic"),
+    ("settle", "tt", "16.2", "ns", "schematic"),
+    ("settle", "ss_cold", "21.5", "ns", "schematic"),
+    ("settle", "ss_hot", "20.2", "ns", "schematic"),
+    ("settle", "ff_hot", "12.4", "ns", "schematic"),
+    ("coef", "tt", "0.2477", "", "configured"),
+    ("coef", "ss_cold", "0.2405", "", "configured"),
+    ("coef", "ss_hot", "0.2591", "", "configured"),
+    ("coef", "ff_hot", "0.2472", "", "configured"),
+    ("coef_past", "tt", "0.2395", "", "configured"),
+    ("coef_past", "ss_hot", "0.2612", "", "configured"),
+    ("offset", "tt, 3sigma of 20 samples", "-2.13", "mV", "configured"),
+    ("offset", "tt, 3sigma of 20 samples", "1.66", "mV", "configured"),
+]
+
+
+def values_lines(rows):
+    header = "row,where,value,unit,netlist"
+    return [header] + [",".join(f'"{field}"' if "," in field else field for field in row) for row in rows]
+
+
+def write_values(folder, lines):
+    path = HERE / folder / "spec"
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "values.csv").write_text("".join(line + "\n" for line in lines))
+
+
 def main():
     # BITSTREAM
     bits = known_bits()
@@ -117,6 +203,22 @@ def main():
 
     write_settle("settle_bad_notes", time, exponential(time, 5e-9, EXPECTED),
                  notes=f"edge_ns = {EDGE * 1e9:g}\nexpected_v =\n")
+
+    # CORNERS
+    (HERE / "corners.toml").write_text(CORNER_SPEC)
+    lines = values_lines(CORNER_VALUES)
+    write_values("corners_forward", lines)
+    write_values("corners_reversed", lines[:1] + lines[:0:-1])
+
+    garbled = list(lines)
+    garbled[6] = garbled[6].replace("21.5", "21.5x")
+    write_values("corners_garbled", garbled)
+    write_values("corners_cut", lines[:6] + [lines[6].rsplit(",", 1)[0]] + lines[7:])
+    write_values("corners_header_only", lines[:1])
+    write_values("corners_empty", [])
+    write_values("corners_unit", [line.replace(",ns,", ",us,") for line in lines])
+    write_values("corners_unknown_row", lines + ["gian,tt,43.1,dB,schematic"])
+    write_values("corners_twice", lines + ["gain,ss_cold,45.0,dB,schematic"])
 
 
 if __name__ == "__main__":
