@@ -134,6 +134,9 @@ foreach fastmode 1 0
   set vplot = $curplot
 
   * current injection
+  * The operating point is found afresh after a reset; without it, the second AC pass's transient
+  * operating point stops at "timestep too small" on the extracted OTA1.
+  reset
   alter vjpa acmag=0
   alter vjna acmag=0
   alter vjpb acmag=0

@@ -322,6 +322,12 @@ plain mirror's, because the R Cg corner leaves a doublet near 650 MHz, so the ph
 over into settling with these 6u/1u mirrors. The large-signal settling of settle_fast is set by slewing after
 the p2 kick, not by this small-signal tail.
 
+The table above was taken on the schematic before OTA1 was drawn. With the extracted OTA1 (``make fdcm``, run
+once outside CI, plain-mirror fixture and the other blocks on their schematics) the FDCM gives 85.9 deg at
+96.2 MHz fast and 79.8 deg at 48.2 MHz slow, against 73.1 deg at 110.7 MHz and 67.5 deg at 56.9 MHz with plain
+mirrors. Its kick overshoots by 4.2 % and settles to 1 % in 10.3 ns fast and by 7.4 % in 25.1 ns slow,
+against 1.4 % in 5.4 ns and 2.4 % in 13.2 ns with plain mirrors.
+
 Clocks, comparator and bias
 ---------------------------
 
@@ -878,3 +884,7 @@ Design failures
   holds ctrl at vbref + (CM - VCMO) through 1 GOhm, a bench servo at DC.
 - lu_b first read the GDS alone; it now also needs the cell under sign-off and reads the extracted netlist
   that the run gives it, so a layout and a netlist that differ fail.
+- fdcm_compare on the extracted OTA1 printed no phase margin and no unity-gain frequency in either mode. The
+  first AC pass (voltage injection) found its operating point through ngspice's transient fallback, and the
+  second (current injection) stopped there at "timestep too small". A reset before the second pass gives it
+  the same start as the first, and both modes now print every figure.
