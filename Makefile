@@ -44,8 +44,8 @@ mc: layout
 switches:
 	$(SIGNOFF) sim $(CONFIG) switches --corner ss_cold
 
-fdcm:
-	$(SIGNOFF) sim $(CONFIG) fdcm_compare --corner tt
+fdcm: layout
+	$(SIGNOFF) sim $(CONFIG) fdcm_compare --corner tt -j 1 --out $(FDCM_OUT)
 
 # LAYOUT AND EXTRACTION
 # OTA1 is the one drawn block. The modulator run simulates its extracted netlist.
@@ -59,9 +59,33 @@ extract: layout
 	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
 
 # NOT BUILT YET
-sndr datasheet:
+sndr:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
+
+# DATASHEET
+# The sign-off run takes over two CPU-hours, so the datasheet reads the last one and never starts it.
+# REPORT, SNDR_OUT and FDCM_OUT may point at the folders of another run.
+REPORT ?= build/signoff/atrivo
+SNDR_OUT ?= build/sndr
+FDCM_OUT ?= build/fdcm
+
+datasheet: $(REPORT)/report.json $(SNDR_OUT)/fast/sndr.txt $(SNDR_OUT)/slow/sndr.txt \
+  $(FDCM_OUT)/spec/fdcm_compare/tt/run.log layout
+	python3 doc/datasheet.py --report $(REPORT) --sndr $(SNDR_OUT) --fdcm $(FDCM_OUT)
+
+$(REPORT)/report.json:
+	@echo "make datasheet: no sign-off report in $(REPORT); run 'signoff run $(CONFIG)' first" \
+	  "(over two CPU-hours)" >&2
+	@exit 1
+
+$(SNDR_OUT)/%/sndr.txt:
+	$(MAKE) sndr MODE=$*
+
+# Without --out the run would empty build/signoff/atrivo, the report that the datasheet reads.
+$(FDCM_OUT)/spec/fdcm_compare/tt/run.log: benches/fdcm_compare.sp benches/fixtures/ota1_plain.sp \
+  $(wildcard ip/*.sp) layout/ota1.py | layout
+	$(SIGNOFF) sim $(CONFIG) fdcm_compare --corner tt -j 1 --out $(FDCM_OUT)
 
 # TESTS
 pytest:

@@ -80,8 +80,8 @@ block. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ
 | Clock time lost a half period | <= 3 | 0.54 | 0.69 | 1.05 | ns | schematic | clockgen |
 | LU.b by area, markers | <= 0 | | 0 | | | layout | lu_b (`signoff/ota1.toml`, no corner) |
 | Bitstream mean at DC 0 / +0.3 / -0.5 FS, fast, five mismatch samples | 0.03 off | | 0 / 0.3 to 0.31 / -0.5 to -0.49 | | FS | extracted | `make mc` (design notes) |
-| FDCM against plain mirrors, phase margin fast / slow | | | 88.4 / 82.2 against 73.3 / 67.5 | | deg | schematic, before OTA1 was drawn | `make fdcm` (fdcm_compare, tt) |
-| FDCM against plain mirrors, unity-gain frequency fast / slow | | | 97.9 / 50.2 against 110.2 / 57.0 | | MHz | schematic, before OTA1 was drawn | `make fdcm` (fdcm_compare, tt) |
+| FDCM against plain mirrors, phase margin fast / slow | | | 85.9 / 79.8 against 73.1 / 67.5 | | deg | extracted (plain mirrors on the schematic) | `make fdcm` (fdcm_compare, tt, outside CI) |
+| FDCM against plain mirrors, unity-gain frequency fast / slow | | | 96.2 / 48.2 against 110.7 / 56.9 | | MHz | extracted (plain mirrors on the schematic) | `make fdcm` (fdcm_compare, tt, outside CI) |
 | Resonator dead band, every corner and mode (gains from ota1_gain and ota2_gain) | <= 0.0001 | | 0.0001 | | FS | model | `python3 model/ideal_loop.py` |
 | Ideal-loop SQNR at -6 dBFS, g = 0.0013, circuit gains against swing, worst corner | | | 73.04 | | dB | model | `python3 model/ideal_loop.py` |
 
@@ -144,9 +144,11 @@ missing and calls `make test`. Other targets:
     make corners      # whole modulator at the four corners
     make mc           # whole modulator at DC 0, +0.3, -0.5 FS over 5 mismatch samples (MC_SAMPLES, MC_JOBS), then OTA1's offset over 20
     make switches     # switch bench at ss_cold
-    make fdcm         # frequency-dependent against plain mirrors
+    make fdcm         # frequency-dependent against plain mirrors, into build/fdcm
+    make datasheet    # doc/datasheet.rst and its plots from the last sign-off run, make sndr and make fdcm
 
-`make sndr` and `make datasheet` are not built yet and fail with that message.
+`make datasheet` reads the report of the last `signoff run signoff/atrivo.toml` (REPORT names another folder)
+and stops if there is none. `make sndr` is not built yet and fails with that message.
 
 The project needs these tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's
 PCells, Magic, Netgen, Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the sign-off command that judges every row of the specification. The last line
@@ -159,9 +161,9 @@ failed is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the switched-capacitor network and top cell that decks include |
 | `benches/` | ngspice decks, one a bench |
-| `meas/` | Python measurement code run after the benches (bitstream mean, settling, spectrum) |
+| `meas/` | Python measurement code run after the benches (bitstream mean, settling, spectrum), and the worst-corner selection of a sign-off run |
 | `layout/` | the drawing script of OTA1 with its CMFB, and our own LU.b check |
 | `model/` | the ideal loop that sized the capacitors and the dead band |
 | `tests/` | measurement tests with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the modulator, and OTA1 alone with its layout), the specification's locked limits, and the pending list |
-| `doc/` | design review, design notes, and the plots and layout picture shown here |
+| `doc/` | design review, design notes, the datasheet generator, and the plots and layout picture shown here |
