@@ -64,10 +64,11 @@ Rdb db_src db 1k
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(x2p) v(x2n) v(sum1p) v(sum1n) v(vrefp) v(vrefn) v(p2) v(vsup)
-* 0.25 ns steps fast and 2 ns slow resolve the settling tails, about 1.2 ns and 2.7 ns at tt
+* 0.5 ns steps read the fast settling tail (1.2 ns at tt) and the coefficients as 0.25 ns steps do. Slow mode
+* keeps 2 ns, because 4 ns steps moved the fit of OTA1's gain against swing.
 let tstop = 29*period
 if fastmode = 1
-  tran 0.25n $&tstop
+  tran 0.5n $&tstop
 else
   tran 2n $&tstop
 end

@@ -184,10 +184,18 @@ def view_of(bench, run, setup):
     if entry is None:
         raise DatasheetError(f"bench {bench} is not in {CONFIG}")
 
-    # A command bench holds no cells of its own; the model is ours and lives in model/.
+    # A command bench holds no cells of its own. The model's benches run the model (agree against the
+    # transistors as well), and the decimator's run its RTL and its routed layout.
     if "command" in entry:
-        if "model/" in entry["command"] or "make sndr" in entry["command"]:
+        command = entry["command"]
+        if "model.agree" in command:
+            return "model and extracted"
+        if "model." in command or "model/" in command or "make sndr" in command:
             return "model"
+        if "decim_bench" in command:
+            return "RTL"
+        if "decim_flow" in command:
+            return "routed layout"
         raise DatasheetError(f"bench {bench} is a command, and its view is not known")
     held = cells_held(run / "spec" / bench)
     return "extracted" if (held & setup["drawn"]) - setup["schematic"] else "schematic"

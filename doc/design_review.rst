@@ -59,7 +59,7 @@ First round
      - serious
      - Resonator g = 0.0016 (Cg about 6.4 fF) puts the NTF zeros in band: 73.3 dB ideal.
      - ``model/ideal_loop.py`` SQNR with and without g; project row coef_g on transistors; sndr_fast and
-       sndr_slow once the model is built.
+       sndr_slow, the real-number model with block parameters at every corner.
    * - 7
      - bias_start could pass a dead reference.
      - A fast ramp seeds the loop through C dV/dt whether or not the start-up works, and a dead output is
@@ -112,14 +112,14 @@ shortest simulation that shows it.
      - Quantizer-input dither of +-0.1 FS removes the dead band but costs 5 dB of SQNR, and +-0.05 FS
        removes only part of it. Shaped input dither and an fs/8 square wave leave it in place. Narrowed
        to 0.0001 FS in the third round (finding 14).
-     - Ideal-loop small-input table; finding 14.
+     - Ideal-loop small-input table; finding 14; rows deadband_fast and deadband_slow in the model.
    * - 11
      - No bench read the resonator on transistors, so a missing or reversed Cg passes every row.
      - The ideal loop with 40 dB OTAs gives 73.4 dB SQNR with g = +0.0016, 70.2 dB without g and 66.0 dB with
        g reversed, while the bitstream mean moves by at most 0.003 FS.
      - serious
      - The coefficient bench steps the transistor integrators and reads a1, g, b2 and c2 with their signs.
-       The model takes all four once it is built.
+       The model reads all four from its own clocked transient at every corner.
      - Project rows coef_a1, coef_g, coef_b2, coef_c2; the planted fault that swaps the Cg connections.
    * - 12
      - The input switch had no on-resistance target.
@@ -128,7 +128,8 @@ shortest simulation that shows it.
      - serious
      - Ron spread of the input gate at most 0.8 kOhm over 0.35 to 0.85 V at ss_cold. The model is to take Ron
        against voltage, and its test tone is to lie below a third of the band.
-     - Project row vin_ron_spread from the switch bench; model items listed as pending.
+     - Project row vin_ron_spread from the switch bench; the model takes Ron at five input voltages, and
+       its tone lies at bin 149 of 2^16 (a third of the band is bin 170).
    * - 13
      - The decimator's 13-bit output code was undefined, and a signed reading wraps at positive full scale.
      - A sinc3 filter by 16 has a gain of 4096, so a long run of ones reaches +4096, which reads as -4096 in
@@ -136,7 +137,8 @@ shortest simulation that shows it.
      - moderate
      - The output is signed and saturates at +4095. The bench is to test long runs of ones and zeros
        against typed-in values.
-     - Listed as pending with the decimator.
+     - decim_bench, with long runs of ones and zeros against typed-in words; the planted fault
+       decim_no_saturation.
 
 Third round
 -----------
@@ -161,8 +163,9 @@ numbers before the fix.
      - serious
      - A positive-feedback pair on OTA2's outputs raises its gain near zero output to 46.5 to 50.7 dB, and g
        falls to 0.0013. The band is 0.0001 FS at every corner in both modes, with the circuit's gains.
-     - Dead-band table of the design notes (model with the ota1_gain and ota2_gain figures); project row
-       ota2_boost keeps the pair 25 % from latching.
+     - Dead-band table of the design notes (ideal loop with the ota1_gain and ota2_gain figures); project row
+       ota2_boost keeps the pair 25 % from latching. The real-number model with every block parameter and
+       noise source reads 0.0002 FS at tt, so rows deadband_fast and deadband_slow stay open.
    * - 15
      - An SQNR judged at the idle gain hides the loss at the tone's swing.
      - With g = 0.0008 and the 41 to 43 dB that the OTAs keep at 0.34 V, the SQNR falls 0.6 to 0.7 dB and the
@@ -170,7 +173,9 @@ numbers before the fix.
      - moderate
      - The model takes each OTA's gain against its output. The SNDR budget is restated at g = 0.0013 with the
        swing gains and closes at 71.5 dB at the worst corner.
-     - ``model/ideal_loop.py`` (per-stage gain against swing); budget table of the design notes.
+     - ``model/ideal_loop.py`` (per-stage gain against swing); budget table of the design notes; sndr_fast
+       and sndr_slow, whose model takes OTA1's gain against swing from a staircase and OTA2's near zero and
+       at its swing.
    * - 16
      - Longer mirror devices would raise the gain but break settling.
      - Through the FDCM rule they double Cff, which puts settle_fast at ss_cold near 28 ns against 25 ns.
@@ -221,3 +226,19 @@ numbers before the fix.
      - The bench ran once at the five crossings outside CI. Four meet every row; at ff, 1.32 V, -20 C the
        static fixtures find no operating point, and that case is listed as pending (``crossings``).
      - Crossings table of the design notes.
+   * - 23
+     - The model's benches would stretch CI to 40 to 55 minutes.
+     - SNDR benches at four corners in two modes, three whole-modulator records for the agreement, a model
+       fault rerun at four corners and a 20-sample comparator run on a long deck.
+     - moderate
+     - One clocked transient a mode gives the coefficients, gain against swing and settling together; the
+       three agreement records run side by side; the model's fault is aimed at a row judged at tt alone.
+     - CI time in the design notes.
+   * - 24
+     - White OTA noise understates flicker in the slow band.
+     - The folded variance injected as white samples puts about a 28th of the in-band flicker power into
+       15.6 kHz.
+     - moderate
+     - The model generates OTA1's flicker as a 1/f sequence from its ``.noise`` fit, and its white part as
+       sampled through the closed loop.
+     - sndr_slow at every corner.

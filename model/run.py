@@ -5,7 +5,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "atrivo_model.sv", ROOT / "model" / "model_top.sv"]
-LEAD = 1024  # cycles dropped after reset
+SKIP = 1024  # cycles dropped after reset
 POINTS = 2 ** 16
 TONE_BIN = 149  # odd and below a third of the 512-bin band, so HD3 stays in band
 SEED = 20261225
@@ -16,13 +16,19 @@ class ModelError(Exception):
 
 
 def plusargs(params):
-    return [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
-            for name, value in params.items()]
+    """Each parameter as +name=value, reals in full precision, so both simulators read the same values."""
+    arguments = []
+    for name, value in params.items():
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ModelError(f"parameter {name} = {value!r} is not a number")
+        text = str(int(value)) if isinstance(value, (int, np.integer)) else repr(float(value))
+        arguments.append(f"+{name}={text}")
+    return arguments
 
 
 def build(folder, simulator="verilator"):
     """Compile the model in folder and return the command that runs it."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{simulator}_build.log"
     if simulator == "verilator":
@@ -42,9 +48,9 @@ def build(folder, simulator="verilator"):
     return runner
 
 
-def record(runner, folder, name, params, cycles=LEAD + POINTS):
+def record(runner, folder, name, params, cycles=SKIP + POINTS):
     """Run the model once and return its bitstream as +1/-1 and the printed peaks."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     out = folder / f"{name}.txt"
     log = folder / f"{name}.log"
     with open(log, "w") as output:

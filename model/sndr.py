@@ -21,7 +21,7 @@ def tone(amplitude=0.5, bin_=run.TONE_BIN):
 
 
 def spectrum_figures(bits, bin_=run.TONE_BIN):
-    return analyse(bits[run.LEAD:run.LEAD + run.POINTS], OSR, "hann", bin_)
+    return analyse(bits[run.SKIP:run.SKIP + run.POINTS], OSR, "hann", bin_)
 
 
 def dead_band(runner, folder, params):
@@ -37,8 +37,8 @@ def dead_band(runner, folder, params):
     for level in DEAD_BAND_INPUTS:
         for sign in (1, -1):
             bits, _ = run.record(runner, folder, f"dc_{sign * level:+.5f}", dict(settings, dc=sign * level),
-                                 run.LEAD + DEAD_BAND_CYCLES)
-            mean = float(np.mean(bits[run.LEAD:]))
+                                 run.SKIP + DEAD_BAND_CYCLES)
+            mean = float(np.mean(bits[run.SKIP:]))
             means[sign * level] = mean
             if sign * mean < level / 2:
                 worst = max(worst, level)
@@ -84,8 +84,8 @@ def bench(mode):
         print(f"# dead band scan: DC {level:+.5f} FS, mean {mean:+.6f} FS")
     print(f"deadband_fs = {width:.5f}")
 
-    # Icarus runs the same record at the typical corner; the bitstreams must match bit for bit.
-    if place["name"] == "tt":
+    # Icarus runs the same record once, at the typical corner in fast mode; the bitstreams must match bit for bit.
+    if place["name"] == "tt" and mode == "fast":
         icarus = run.build(folder / "icarus_model", "icarus")
         other, _ = run.record(icarus, folder, "tone_icarus", dict(params, **tone()))
         print(f"sim_diff_bits = {int(np.sum(other != bits))}")

@@ -42,7 +42,7 @@ def sweep(run_folder, out, mode, corner):
     # -6 DBFS TONE
     bits, _ = run.record(runner, out, "tone", dict(params, **tone()))
     figures = spectrum_figures(bits)
-    power = power_spectrum(bits[run.LEAD:run.LEAD + run.POINTS], "hann")
+    power = power_spectrum(bits[run.SKIP:run.SKIP + run.POINTS], "hann")
     frequency = np.arange(len(power)) * params["fs_hz"] / run.POINTS
     with open(out / "spectrum.txt", "w") as output:
         output.write("frequency_hz power_dbfs\n")
@@ -61,12 +61,16 @@ def sweep(run_folder, out, mode, corner):
         for row in rows:
             output.write(f"{row[0]:d} {row[1]:.2f} {row[2]:.2f}\n")
 
+    # The peak counts the -6 dBFS record too (amplitude 0.5, -6.02 dBFS), which the 2 dB grid misses.
     peak = int(np.argmax(sndr))
+    peak_sndr, peak_level = float(sndr[peak]), float(levels[peak])
+    if figures["sndr_db"] > peak_sndr:
+        peak_sndr, peak_level = figures["sndr_db"], 20 * np.log10(0.5)
     summary = {
         "sndr_db": f"{figures['sndr_db']:.2f}",
         "sfdr_db": f"{figures['sfdr_db']:.2f}",
-        "peak_sndr_db": f"{sndr[peak]:.2f}",
-        "peak_level_dbfs": f"{levels[peak]:d}",
+        "peak_sndr_db": f"{peak_sndr:.2f}",
+        "peak_level_dbfs": f"{peak_level:.1f}",
         "dynamic_range_db": f"{dynamic_range(levels, sndr):.1f}",
         "overload_dbfs": f"{overload(levels, sndr):.1f}",
         "corner": corner,

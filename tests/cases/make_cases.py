@@ -162,6 +162,37 @@ def write_values(folder, lines):
     (path / "values.csv").write_text("".join(line + "\n" for line in lines))
 
 
+# MODEL BLOCK FITS
+# One p2 window from 100 to 130 ns: stage 1 settles a 0.25 V step linearly with tau = 1.5 ns, stage 2
+# slews a 0.2 V step at 0.05 V/ns until 0.05 V x 3 ns is left, which then decays with tau = 3 ns.
+MODEL_START = 100e-9
+MODEL_END = 130e-9
+
+
+def model_settle_rows():
+    time = np.concatenate((np.arange(0, MODEL_START, 1e-9), np.arange(MODEL_START, MODEL_END + 1e-13, 0.05e-9)))
+    elapsed = np.clip(time - MODEL_START, 0, None) * 1e9
+    x1 = 0.1 + 0.25 * (1 - np.exp(-elapsed / 1.5))
+    slewing = 0.2 / 0.05 - 3.0
+    x2 = np.where(elapsed < slewing, -0.1 + 0.05 * elapsed,
+                  0.1 - 0.05 * 3.0 * np.exp(-(elapsed - slewing) / 3.0))
+    return time, x1, x2
+
+
+def write_model_settle(folder, time, x1, x2):
+    path = HERE / folder
+    path.mkdir(exist_ok=True)
+    lines = ["time x1_v x2_v"] + [f"{t:.7e} {a:.8f} {b:.8f}" for t, a, b in zip(time, x1, x2)]
+    (path / "settle.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_model_noise(folder, frequency, density):
+    path = HERE / folder
+    path.mkdir(exist_ok=True)
+    lines = ["frequency inoise_spectrum"] + [f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density)]
+    (path / "ota1_noise.dat").write_text("\n".join(lines) + "\n")
+
+
 def main():
     # BITSTREAM
     bits = known_bits()
@@ -203,6 +234,14 @@ def main():
 
     write_settle("settle_bad_notes", time, exponential(time, 5e-9, EXPECTED),
                  notes=f"edge_ns = {EDGE * 1e9:g}\nexpected_v =\n")
+
+    # MODEL BLOCK FITS
+    time, x1, x2 = model_settle_rows()
+    write_model_settle("model_settle_known", time, x1, x2)
+    write_model_settle("model_settle_flat", time, np.full(len(time), 0.1), x2)
+    frequency = 10 ** np.arange(0, 8.01, 0.1)
+    write_model_noise("model_noise_known", frequency, np.sqrt(4e-17 + 3e-11 / frequency))
+    write_model_noise("model_noise_cut", frequency[:30], np.sqrt(4e-17 + 3e-11 / frequency[:30]))
 
     # CORNERS
     (HERE / "corners.toml").write_text(CORNER_SPEC)
