@@ -7,6 +7,9 @@ Atrivo OTA2 open-loop gain near zero output and over its swing, bench clocks and
 * side, where the pair is steered off. Each level is read at the end of its hold, a quarter period before
 * the next clock edge, so the CMFB ripple cancels in the differences.
 .param tclk=62.5n fast=1 start=1u hold=3u far=1u
+* only = 0 or 1 runs the fast or the slow pass alone (for the model); -1 runs both
+.param only=-1
+.csparam only_pass={only}
 .param b1={start} b2={start+hold} b3={start+2*hold} b4={b3+far} b5={b3+2*far} b6={b3+3*far} b7={b3+4*far}
 
 * SUPPLIES, BIAS AND CLOCKS
@@ -50,74 +53,78 @@ set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
 set ok = 1
 foreach pass 0 1
-  if $pass = 0
-    tran 5n 11u
-    let period = 62.5n
-    let start = 1u
-    let hold = 3u
-    let far = 1u
-  else
-    alterparam tclk=500n
-    alterparam fast=0
-    alterparam start=4u
-    alterparam hold=12u
-    alterparam far=4u
-    reset
-    tran 20n 44u
-    let period = 500n
-    let start = 4u
-    let hold = 12u
-    let far = 4u
-  end
-  let vod = v(outp) - v(outn)
-  let vid = v(inp) - v(inn)
-  let k = 1
-  let level = vector(7)
-  let input = vector(7)
-  while k < 8
-    if k < 4
-      let tsample = start + (k - 1)*hold - period/4
+  if (only_pass < 0) | (only_pass = $pass)
+    if $pass = 0
+      tran 5n 11u
+      let period = 62.5n
+      let start = 1u
+      let hold = 3u
+      let far = 1u
     else
-      let tsample = start + 2*hold + (k - 3)*far - period/4
+      alterparam tclk=500n
+      alterparam fast=0
+      alterparam start=4u
+      alterparam hold=12u
+      alterparam far=4u
+      reset
+      tran 20n 44u
+      let period = 500n
+      let start = 4u
+      let hold = 12u
+      let far = 4u
     end
-    meas tran out_k find vod at=$&tsample
-    meas tran in_k find vid at=$&tsample
-    let level[k - 1] = out_k
-    let input[k - 1] = in_k
-    let k = k + 1
-  end
-  echo "pass $pass: outputs $&level"
-  * each far level must lie in its band, else the pair may still be working there
-  if (level[3] < 0.18) | (level[4] > 0.5) | (level[5] > -0.18) | (level[6] < -0.5) | (abs(level[0]) > 0.05)
-    echo "staircase failed in pass $pass"
-    set ok = 0
-  end
-  let idle = 20*log10((level[1] - level[2])/(input[1] - input[2]))
-  let far_p = 20*log10((level[4] - level[3])/(input[4] - input[3]))
-  let far_n = 20*log10((level[6] - level[5])/(input[6] - input[5]))
-  let swing = far_p
-  if far_n < far_p
-    let swing = far_n
-  end
-  let boost = idle - swing
-  if $pass = 0
-    echo "idle_fast_db = $&idle"
-    echo "swing_fast_db = $&swing"
-    set boost_fast = "$&boost"
-  else
-    echo "idle_slow_db = $&idle"
-    echo "swing_slow_db = $&swing"
-    set boost_slow = "$&boost"
+    let vod = v(outp) - v(outn)
+    let vid = v(inp) - v(inn)
+    let k = 1
+    let level = vector(7)
+    let input = vector(7)
+    while k < 8
+      if k < 4
+        let tsample = start + (k - 1)*hold - period/4
+      else
+        let tsample = start + 2*hold + (k - 3)*far - period/4
+      end
+      meas tran out_k find vod at=$&tsample
+      meas tran in_k find vid at=$&tsample
+      let level[k - 1] = out_k
+      let input[k - 1] = in_k
+      let k = k + 1
+    end
+    echo "pass $pass: outputs $&level"
+    * each far level must lie in its band, else the pair may still be working there
+    if (level[3] < 0.18) | (level[4] > 0.5) | (level[5] > -0.18) | (level[6] < -0.5) | (abs(level[0]) > 0.05)
+      echo "staircase failed in pass $pass"
+      set ok = 0
+    end
+    let idle = 20*log10((level[1] - level[2])/(input[1] - input[2]))
+    let far_p = 20*log10((level[4] - level[3])/(input[4] - input[3]))
+    let far_n = 20*log10((level[6] - level[5])/(input[6] - input[5]))
+    let swing = far_p
+    if far_n < far_p
+      let swing = far_n
+    end
+    let boost = idle - swing
+    if $pass = 0
+      echo "idle_fast_db = $&idle"
+      echo "swing_fast_db = $&swing"
+      set boost_fast = "$&boost"
+    else
+      echo "idle_slow_db = $&idle"
+      echo "swing_slow_db = $&swing"
+      set boost_slow = "$&boost"
+    end
   end
 end
 if $ok = 1
-  echo "boost_fast_db = $boost_fast"
-  echo "boost_slow_db = $boost_slow"
-  let worst = $boost_fast
-  if $boost_slow > $boost_fast
-    let worst = $boost_slow
+  if only_pass < 0
+    echo "boost_fast_db = $boost_fast"
+    echo "boost_slow_db = $boost_slow"
+    let worst = $boost_fast
+    if $boost_slow > $boost_fast
+      let worst = $boost_slow
+    end
+    echo "boost_db = $&worst"
   end
-  echo "boost_db = $&worst"
 end
 .endc
 .end

@@ -799,6 +799,203 @@ and 125 CPU-minutes (user and system), with make test's part at 1334 s; its long
 at ff_hot, about 10 minutes. On a 2-core machine the same 125 CPU-minutes would take about 63 minutes of wall
 time with both cores busy (an estimate; CI was not run on 2 cores).
 
+Real-number model
+-----------------
+
+``model/atrivo_model.sv`` is the loop in SystemVerilog reals, one update a clock, with every parameter from
+block simulations at the corner. In FS units (0.5 V differential) it runs
+
+::
+
+    x1[n+1] = x1[n] + S1( (p1(x1) - 1) x1 + a1 (u_s + e1 - v) - g x2 + e_g )
+    x2[n+1] = x2[n] + S2( (p2(x2) - 1) x2 + b2 x1 - c2 v + e2 )
+    v[n+1]  = sign( x2[n+1] + (offset + 50 mV)/FS + e_cmp )
+
+- a1, g, b2 and c2 with their signs come from the transistor integrators, so the linear settling error and
+  the charge-transfer scale s = 1/(1 + 1/(A beta)) are in them.
+- p = (1 + 1/A)/(1 + 1/(A beta)) is each integrator's leak, with beta1 = 0.75 and beta2 = 0.55 from the
+  capacitors. OTA1's 1/A is a quartic in its output volts, fitted to the staircase steps. OTA2's is
+  1/A_swing - (1/A_swing - 1/A_idle) sech^2(v/2w), with the idle and swing gains of the ota2_gain deck and
+  w = 1.4 kT/q.
+- S1 and S2 are the settling of each OTA in the integrating phase (p2 wide, time constant tau and slew rate
+  SR). The measured coefficients already hold the linear error, so a step is first scaled up by
+  1/(1 - exp(-T/tau)). A step beyond SR tau slews until SR tau is left, which then decays with tau.
+- u_s is the input as Cs1 takes it when p1d opens, each side late by Ron(V) Cs1 of its input switch, with
+  Ron read at 0.35, 0.475, 0.6, 0.725 and 0.85 V.
+- e1 holds the sampled kT/C of Cs1 (4 kT/Cs1, both plates in both phases) and OTA1's noise referred to the
+  input through (1/beta1 - 1)/a1 = 1.33. OTA1's white part is sampled through the closed p2 loop, so its
+  variance is S_th/(4 tau1). Its flicker part K/f is a sum of eleven first-order sections, two a decade from
+  fs/2^19 up, each of variance K ln(sqrt 10), which adds to K/f across their span. It keeps its 1/f shape in
+  the slow band, where white samples of the same variance would put about a 28th of the power.
+- e_g is the kT/C of Cg into x1, e2 that of Cs2 and Cd2 into x2, and e_cmp the comparator's noise.
+- The comparator offset is the one that the offset deck bisects at the corner (no mismatch) plus 50 mV, the
+  cmp_offset row's bound for the untrimmed mismatch. It moves x2 only, and reaches the input as
+  (g/a1) x offset, 0.0005 FS at 50 mV, a DC offset.
+
+OTA noise is an estimate from ``.noise`` and is printed as ``ota1_thermal_estimate_v2_hz`` and
+``ota1_flicker_estimate_v2``. OTA2's noise and the CMFB's are left out: stage 2 is noise-shaped by the first
+integrator and the CMFB acts on the common mode. The random numbers come from the model's own xorshift64*
+generator and Box-Muller, seeded by ``+seed`` (20261225), so Icarus and Verilator give the same bitstream.
+
+The sndr_fast and sndr_slow command benches (``python3 -m model.sndr MODE``) run these decks at the corner
+through the header and netlist that signoff gives them, with OTA1 extracted and the rest on schematic:
+
+.. list-table:: Block decks of the model (one run of each at every corner and mode)
+   :header-rows: 1
+
+   * - Deck
+     - What it gives the model
+     - CPU-s at tt
+   * - ``model_integrators``
+     - one clocked transient of both integrators: a1, g, b2, c2, the p2 width, tau and SR of both OTAs from
+       a 0.25 V and a 0.19 V step, and OTA1's gain over 15 staircase steps across +-0.5 V
+     - 93 fast, 120 slow
+   * - ``ota2_gain``
+     - OTA2's gain near zero output and at 0.25 to 0.35 V
+     - 22
+   * - ``model_ota1_noise``
+     - OTA1 open loop with its bias and CMFB, ``.noise`` input-referred: S_th (2 to 8 MHz) and K (10 Hz to
+       1 kHz)
+     - 1
+   * - ``model_switch``
+     - the input switch's Ron at five voltages and the unit Cs1 at the corner's MIM
+     - under 1
+   * - ``comparator_offset``, ``comparator_noise``
+     - the comparator's trip point and its ``.noise`` estimate
+     - 21
+
+The model then runs in Verilator for a -6 dBFS tone at bin 149 of 2^16 points after 1024 cycles (36.4 kHz
+fast, 4.5 kHz slow, below a third of the band, Hann window), and for the dead-band scan. At tt sndr_fast
+runs the same record in Icarus and prints the bits in which the two differ.
+
+.. list-table:: Model parameters and figures by corner (``signoff sim signoff/atrivo.toml sndr_MODE --corner
+   CORNER -j 1``, 2026-12-25, extracted OTA1, OTA1 noise an estimate)
+   :header-rows: 1
+
+   * - Mode, corner
+     - a1 / g / b2 / c2
+     - tau1, SR1
+     - OTA1 at 0 / OTA2 idle, swing (dB)
+     - S_th, K (OTA1)
+     - SNDR, SFDR (dB)
+     - Dead band (FS)
+   * - fast, tt
+     - 0.2477 / 0.00130 / 0.4902 / 0.2452
+     - 1.19 ns, 0.43 V/ns
+     - 43.6 / 49.9, 41.1
+     - 4.5e-17, 2.7e-11
+     - 71.23, 84.93
+     - 0.0002
+   * - fast, ss_cold
+     - 0.2481 / 0.00132 / 0.4897 / 0.2449
+     - 2.70 ns, 0.17 V/ns
+     - 44.4 / 49.0, 41.0
+     - 4.4e-17, 2.2e-11
+     - 71.32, 83.47
+     - 0.0003
+   * - fast, ss_hot
+     - 0.2478 / 0.00132 / 0.4898 / 0.2446
+     - 1.83 ns, 0.17 V/ns
+     - 42.9 / 46.5, 39.9
+     - 6.2e-17, 3.4e-11
+     - 70.84, 83.59
+     - 0.0002
+   * - fast, ff_hot
+     - 0.2472 / 0.00130 / 0.4921 / 0.2455
+     - 0.79 ns, 0.69 V/ns
+     - 43.2 / 50.4, 41.2
+     - 4.7e-17, 3.3e-11
+     - 70.93, 84.92
+     - 0.00015
+   * - slow, tt
+     - 0.2480 / 0.00132 / 0.4897 / 0.2452
+     - 2.31 ns, 0.50 V/ns
+     - 44.3 / 50.2, 42.7
+     - 9.1e-17, 2.3e-11
+     - 71.19, 83.72
+     - 0.0002
+   * - slow, ss_cold
+     - 0.2484 / 0.00131 / 0.4890 / 0.2450
+     - 8.86 ns, 0.25 V/ns
+     - 45.3 / 49.9, 42.9
+     - 9.2e-17, 1.9e-11
+     - 71.47, 83.44
+     - 0.0002
+   * - slow, ss_hot
+     - 0.2479 / 0.00131 / 0.4883 / 0.2445
+     - 3.83 ns, 0.24 V/ns
+     - 43.2 / 47.2, 41.4
+     - 1.3e-16, 3.0e-11
+     - 71.43, 86.36
+     - 0.0002
+   * - slow, ff_hot
+     - 0.2476 / 0.00134 / 0.4912 / 0.2454
+     - 4.61 ns, 0.77 V/ns
+     - 44.1 / 50.7, 42.5
+     - 9.3e-17, 2.7e-11
+     - 71.05, 83.76
+     - 0.0002
+
+S_th is in V^2/Hz and K in V^2, both input-referred. The worst SNDR is 70.84 dB in fast mode at ss_hot and
+71.05 dB in slow mode at ff_hot, both above the 70 dB limit but short of the 71.5 dB of the budget. The
+quantization noise alone (every noise source off, tt fast parameters) gives 72.0 dB at this tone, against
+73.0 dB in the ideal loop's mean over six tones, and the SNDR moves by about 0.5 dB from seed to seed (70.8
+to 72.0 dB over four seeds at tt fast). With OTA1's noise left out the SNDR at tt fast rises by 0.5 to 1 dB.
+x1 peaks at 0.66 to 0.68 FS and x2 at 0.57 to 0.60 FS.
+
+Dead band
+~~~~~~~~~
+
+The dead band is the largest DC input of 0.00005, 0.0001, 0.00015, 0.0002, 0.0003, 0.0004, 0.0005, 0.0007
+and 0.001 FS, of either sign, whose bitstream mean over 2^18 cycles stays below half of it. The scan holds
+the comparator's systematic offset alone, because its mismatch offset moves the loop's zero by (g/a1) x
+offset without widening the band. The model gives 0.0002 FS at tt in both modes (0.00015 to 0.0003 FS over
+the corners), against the 0.0001 FS target, so rows deadband_fast and deadband_slow stay open. The ideal
+loop of ``model/ideal_loop.py`` scanned positive inputs only from 0.0001 FS and read 0.0001 FS with the same
+gains. Scratch runs of the model at tt fast (not kept) show what sets the band:
+
+.. list-table:: Dead band of the model at tt fast, one change at a time (scratch runs)
+   :header-rows: 1
+
+   * - Change
+     - Dead band (FS)
+   * - none
+     - 0.0002
+   * - every noise source off
+     - 0.0002
+   * - a1, g, b2, c2 at their design values
+     - 0.0002
+   * - OTA1 flat at 42.6 dB
+     - 0.0002
+   * - OTA2 at 60 dB near zero output
+     - 0.0002
+   * - OTA1 at 60 dB
+     - 0.00015
+
+Higher gains on both OTAs leave 0.00015 FS, so the resonator g = 0.0013 itself sets most of the band. A
+smaller g costs SQNR, which the 0.8 dB of SNDR margin at ss_hot cannot pay.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agree bench (``python3 -m model.agree``) runs the main_fast deck at DC 0, +0.3 and -0.5 FS, three
+ngspice processes side by side, while the block decks run for the model. The model then runs 20 start-up
+and 200 measured cycles at each bench input (read from the record, as main_fast does), and the bench prints
+the largest difference of the bitstream means.
+
+AGREE_TABLE
+
+Running it
+~~~~~~~~~~
+
+``make sndr MODE=fast`` (or slow) runs the sndr bench at tt through ``signoff sim`` into
+``build/sndr/MODE/signoff`` and then ``python3 -m model.sweep``, which takes the parameters of that run and
+writes ``build/sndr/MODE`` with the -6 dBFS spectrum, SNDR against input level from -80 to 0 dBFS in 2 dB
+steps, the peak SNDR, the dynamic range (from the levels at or below -40 dBFS, extrapolated to 0 dB SNDR)
+and the overload level (where SNDR falls 6 dB below its peak). ``make sndr`` runs both modes.
+
+SWEEP_TABLE
+
 Decimator
 ---------
 

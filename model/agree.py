@@ -22,6 +22,12 @@ def transistor_runs(place):
         folder = place["dir"] / f"main_fast_{level:+.1f}"
         folder.mkdir(exist_ok=True)
         deck = blocks.deck("main_fast", dict(place, dir=folder), {"uin": level})
+        # Only the bitstream is read here, so the records run at reltol 1e-3, which gave the same 220 bits as
+        # main_fast's 3e-4 at tt (DC -0.5 FS) in two thirds of the CPU time.
+        text = deck.read_text()
+        if text.count("option reltol=3e-4\n") != 1:
+            raise blocks.BlockError("main_fast deck: no single 'option reltol=3e-4' line")
+        deck.write_text(text.replace("option reltol=3e-4\n", "option reltol=1e-3\n"))
         log = open(folder / "main_fast.log", "w")
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         processes.append((level, folder, process, log))

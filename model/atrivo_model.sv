@@ -28,8 +28,8 @@ module atrivo_model (
   // INPUT
   real amplitude = 0.5;  // FS peak, -6 dBFS
   real dc = 0.0;         // FS
-  real tone_bin = 149.0;
-  real points = 65536.0;
+  real tone_bin = 597.0;
+  real points = 262144.0;
   longint unsigned seed = 64'd20261225;
   integer noise_on = 1;
 

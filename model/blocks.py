@@ -181,7 +181,7 @@ def measure(mode, place):
     inverse_gain1, _ = gain_fit(lines)
     settling = settling_fit(place["dir"] / "settle.dat", integrators["settle_start_ns"],
                             integrators["settle_end_ns"])
-    ota2, _ = simulate("ota2_gain", place, None, (f"idle_{mode}_db", f"swing_{mode}_db"))
+    ota2, _ = simulate("ota2_gain", place, {"only": 1 - setting["fast"]}, (f"idle_{mode}_db", f"swing_{mode}_db"))
     noise, _ = simulate("model_ota1_noise", place, {"fast": setting["fast"]}, ("noise_points",))
     thermal, flicker = noise_fit(place["dir"] / "ota1_noise.dat")
     switch, _ = simulate("model_switch", place, None, ("cs1_pf",) + tuple(f"ron_vin_{k}" for k in range(5)))

@@ -6,7 +6,7 @@ module model_top;
   logic clk = 1'b0;
   logic reset = 1'b1;
   logic bs;
-  integer cycles = 66560;
+  integer cycles = 263168;
   integer file;
   string out = "bitstream.txt";
   real peak1 = 0.0, peak2 = 0.0;

@@ -6,8 +6,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "atrivo_model.sv", ROOT / "model" / "model_top.sv"]
 SKIP = 1024  # cycles dropped after reset
-POINTS = 2 ** 16
-TONE_BIN = 149  # odd and below a third of the 512-bin band, so HD3 stays in band
+# 2^18 points reach 61 Hz in fast mode and 7.6 Hz in slow mode, so more of the flicker is counted, and
+# read the SNDR within about 0.15 dB from seed to seed, against about 0.4 dB with 2^16 points.
+POINTS = 2 ** 18
+TONE_BIN = 597  # odd and below a third of the 2048-bin band, so HD3 stays in band: 36.4 kHz fast, 4.6 kHz slow
+COMPARE_POINTS = 2 ** 16  # Icarus against Verilator
+COMPARE_BIN = 149
 SEED = 20261225
 
 

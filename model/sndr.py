@@ -15,8 +15,8 @@ DEAD_BAND_INPUTS = (0.00005, 0.0001, 0.00015, 0.0002, 0.0003, 0.0004, 0.0005, 0.
 DEAD_BAND_CYCLES = 2 ** 18
 
 
-def tone(amplitude=0.5, bin_=run.TONE_BIN):
-    return {"amplitude": amplitude, "tone_bin": float(bin_), "points": float(run.POINTS), "dc": 0.0,
+def tone(amplitude=0.5, bin_=run.TONE_BIN, points=run.POINTS):
+    return {"amplitude": amplitude, "tone_bin": float(bin_), "points": float(points), "dc": 0.0,
             "seed": run.SEED}
 
 
@@ -84,11 +84,15 @@ def bench(mode):
         print(f"# dead band scan: DC {level:+.5f} FS, mean {mean:+.6f} FS")
     print(f"deadband_fs = {width:.5f}")
 
-    # Icarus runs the same record once, at the typical corner in fast mode; the bitstreams must match bit for bit.
+    # Icarus runs one record once, at the typical corner in fast mode; the bitstreams must match bit for bit.
+    # The record is 2^16 points, which Icarus runs in about 15 s.
     if place["name"] == "tt" and mode == "fast":
+        compare = dict(params, **tone(bin_=run.COMPARE_BIN, points=run.COMPARE_POINTS))
+        cycles = run.SKIP + run.COMPARE_POINTS
         icarus = run.build(folder / "icarus_model", "icarus")
-        other, _ = run.record(icarus, folder, "tone_icarus", dict(params, **tone()))
-        print(f"sim_diff_bits = {int(np.sum(other != bits))}")
+        ours, _ = run.record(runner, folder, "compare_verilator", compare, cycles)
+        other, _ = run.record(icarus, folder, "compare_icarus", compare, cycles)
+        print(f"sim_diff_bits = {int(np.sum(other != ours))}")
     return 0
 
 
