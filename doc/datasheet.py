@@ -364,9 +364,9 @@ def plot_levels(sweeps, path):
 
 
 def sweep_title(sweeps, words):
-    runs = ", ".join(f"{sweep['figures']['run']} at {sweep['figures']['corner']}" for sweep in sweeps.values())
+    corners = "/".join(sorted({sweep["figures"]["corner"] for sweep in sweeps.values()}))
     views = sorted({sweep["figures"]["view"] for sweep in sweeps.values()})
-    return f"Model, {'/'.join(views)} OTA1 parameters (make sndr: {runs})\n{words}"
+    return f"Model, {'/'.join(views)} OTA1 parameters at {corners} (make sndr)\n{words}"
 
 
 def plot_fdcm(fdcm, view, path):
@@ -550,7 +550,7 @@ def write_datasheet(out, setup, sweeps, fdcm, area, images, gaps):
         *list_table("", ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Worst", "View", "Run"], table),
     ]
     if typical_only:
-        lines += ["The specification binds these rows at the typical corner only:", ""]
+        lines += ["These rows are judged at the typical corner only, each for the reason given:", ""]
         lines += [f"- {line}" for line in typical_only] + [""]
     if unmet:
         lines += ["These rows miss their limit in the sign-off run:", ""] + [f"- {line}" for line in unmet] + [""]

@@ -793,11 +793,20 @@ transient. Each long deck was shortened and checked against its earlier setting 
      - 937 / 582
 
 A step bound of 1 ns in main_fast saved only 8 % and a reltol of 1e-3 there moved the Cs2 sample error by
-0.13 mV, so main_fast keeps 0.5 ns and takes 3e-4. A coarser ota1_gain (1 / 10 ns) saved nothing more. The
-CI run of 2026-12-25 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took 22 minutes of wall time
-and 125 CPU-minutes (user and system), with make test's part at 1334 s; its longest single run was main_fast
-at ff_hot, about 10 minutes. On a 2-core machine the same 125 CPU-minutes would take about 63 minutes of wall
-time with both cores busy (an estimate; CI was not run on 2 cores).
+0.13 mV, so main_fast keeps 0.5 ns and takes 3e-4. A coarser ota1_gain (1 / 10 ns) saved nothing more.
+Before the model's benches the CI run took 22 minutes of wall time and 125 CPU-minutes.
+
+The model's benches added about 60 CPU-minutes. The first CI run with them (``.ci/run`` in a fresh clone with
+an empty HOME, 8 cores) took 203 CPU-minutes, over the 200 that CI may use. Two changes brought it down:
+the agree bench runs its three whole-modulator records at reltol 1e-3, which gave the same 220 bits as 3e-4
+at tt in 387 against about 580 CPU-seconds a record, and ota2_gain runs only the pass of its mode for the
+model. The CI run of 2026-12-25 on the commit that carries them took 30 minutes 28 seconds of wall time and
+182 CPU-minutes (10870 s user and 56 s system), with make test's part at 1826 s (spec 1503 s, faults 286
+s). Its longest bench is agree at tt: run alone (``signoff sim signoff/atrivo.toml agree --corner tt -j 1``,
+OTA1's extraction included) it took 23.5 CPU-minutes in 7 minutes 20 seconds, three records side by side
+with the block decks. The longest single process is main_fast at ff_hot, about 10 minutes. On a
+2-core machine the same 182 CPU-minutes would take about 91 minutes of wall time with both cores busy (an
+estimate; CI was not run on 2 cores).
 
 Real-number model
 -----------------
@@ -851,8 +860,8 @@ through the header and netlist that signoff gives them, with OTA1 extracted and 
        a 0.25 V and a 0.19 V step, and OTA1's gain over 15 staircase steps across +-0.5 V
      - 93 fast, 120 slow
    * - ``ota2_gain``
-     - OTA2's gain near zero output and at 0.25 to 0.35 V
-     - 22
+     - OTA2's gain near zero output and at 0.25 to 0.35 V, the mode's pass alone
+     - 13 fast, 9 slow
    * - ``model_ota1_noise``
      - OTA1 open loop with its bias and CMFB, ``.noise`` input-referred: S_th (2 to 8 MHz) and K (10 Hz to
        1 kHz)
@@ -864,12 +873,13 @@ through the header and netlist that signoff gives them, with OTA1 extracted and 
      - the comparator's trip point and its ``.noise`` estimate
      - 21
 
-The model then runs in Verilator for a -6 dBFS tone at bin 149 of 2^16 points after 1024 cycles (36.4 kHz
-fast, 4.5 kHz slow, below a third of the band, Hann window), and for the dead-band scan. At tt sndr_fast
-runs the same record in Icarus and prints the bits in which the two differ.
+The model then runs in Verilator for a -6 dBFS tone at bin 597 of 2^18 points after 1024 cycles (36.4 kHz
+fast, 4.6 kHz slow, below a third of the band, Hann window), and for the dead-band scan. At tt sndr_fast
+also runs a record of 2^16 points (bin 149) in both Verilator and Icarus and prints the bits in which the
+two differ (row model_simulators, 0 in the CI run).
 
-.. list-table:: Model parameters and figures by corner (``signoff sim signoff/atrivo.toml sndr_MODE --corner
-   CORNER -j 1``, 2026-12-25, extracted OTA1, OTA1 noise an estimate)
+.. list-table:: Model parameters and figures by corner (CI run of 2026-12-25, ``signoff run signoff/atrivo.toml``
+   in ``.ci/run``, extracted OTA1, OTA1 noise an estimate)
    :header-rows: 1
 
    * - Mode, corner
@@ -881,67 +891,70 @@ runs the same record in Icarus and prints the bits in which the two differ.
      - Dead band (FS)
    * - fast, tt
      - 0.2477 / 0.00130 / 0.4902 / 0.2452
-     - 1.19 ns, 0.43 V/ns
+     - 1.18 ns, 0.43 V/ns
      - 43.6 / 49.9, 41.1
      - 4.5e-17, 2.7e-11
-     - 71.23, 84.93
+     - 70.92, 84.84
      - 0.0002
    * - fast, ss_cold
-     - 0.2481 / 0.00132 / 0.4897 / 0.2449
-     - 2.70 ns, 0.17 V/ns
+     - 0.2481 / 0.00132 / 0.4898 / 0.2449
+     - 2.71 ns, 0.17 V/ns
      - 44.4 / 49.0, 41.0
      - 4.4e-17, 2.2e-11
-     - 71.32, 83.47
+     - 71.52, 84.28
      - 0.0003
    * - fast, ss_hot
      - 0.2478 / 0.00132 / 0.4898 / 0.2446
-     - 1.83 ns, 0.17 V/ns
+     - 1.81 ns, 0.17 V/ns
      - 42.9 / 46.5, 39.9
      - 6.2e-17, 3.4e-11
-     - 70.84, 83.59
+     - 71.23, 88.00
      - 0.0002
    * - fast, ff_hot
      - 0.2472 / 0.00130 / 0.4921 / 0.2455
-     - 0.79 ns, 0.69 V/ns
+     - 0.78 ns, 0.69 V/ns
      - 43.2 / 50.4, 41.2
      - 4.7e-17, 3.3e-11
-     - 70.93, 84.92
-     - 0.00015
+     - 70.65, 84.55
+     - 0.0002
    * - slow, tt
      - 0.2480 / 0.00132 / 0.4897 / 0.2452
      - 2.31 ns, 0.50 V/ns
      - 44.3 / 50.2, 42.7
      - 9.1e-17, 2.3e-11
-     - 71.19, 83.72
+     - 71.26, 85.85
      - 0.0002
    * - slow, ss_cold
      - 0.2484 / 0.00131 / 0.4890 / 0.2450
      - 8.86 ns, 0.25 V/ns
-     - 45.3 / 49.9, 42.9
+     - 45.3 / 49.9, 42.8
      - 9.2e-17, 1.9e-11
-     - 71.47, 83.44
+     - 71.99, 84.67
      - 0.0002
    * - slow, ss_hot
      - 0.2479 / 0.00131 / 0.4883 / 0.2445
      - 3.83 ns, 0.24 V/ns
-     - 43.2 / 47.2, 41.4
+     - 43.2 / 47.1, 41.4
      - 1.3e-16, 3.0e-11
-     - 71.43, 86.36
+     - 70.88, 84.23
      - 0.0002
    * - slow, ff_hot
      - 0.2476 / 0.00134 / 0.4912 / 0.2454
      - 4.61 ns, 0.77 V/ns
      - 44.1 / 50.7, 42.5
      - 9.3e-17, 2.7e-11
-     - 71.05, 83.76
+     - 71.39, 85.22
      - 0.0002
 
-S_th is in V^2/Hz and K in V^2, both input-referred. The worst SNDR is 70.84 dB in fast mode at ss_hot and
-71.05 dB in slow mode at ff_hot, both above the 70 dB limit but short of the 71.5 dB of the budget. The
-quantization noise alone (every noise source off, tt fast parameters) gives 72.0 dB at this tone, against
-73.0 dB in the ideal loop's mean over six tones, and the SNDR moves by about 0.5 dB from seed to seed (70.8
-to 72.0 dB over four seeds at tt fast). With OTA1's noise left out the SNDR at tt fast rises by 0.5 to 1 dB.
-x1 peaks at 0.66 to 0.68 FS and x2 at 0.57 to 0.60 FS.
+S_th is in V^2/Hz and K in V^2, both input-referred. The comparator's systematic offset is 0 or -0.016 mV
+and its noise estimate 403 to 560 uV. OTA2 settles with tau2 of 1.8 to 3.4 ns fast and 3.0 to 9.1 ns slow,
+and the fast p2 is 30.4 to 30.8 ns wide. The worst SNDR is 70.65 dB in fast mode at ff_hot and 70.88 dB in
+slow mode at ss_hot, above the 70 dB limit but short of the 71.5 dB of the budget (listed as the design
+target ``sndr_budget`` in the pending list). The quantization noise alone (every noise source off, tt fast
+parameters, 2^16 points) gives 72.0 dB at this tone, against 73.0 dB in the ideal loop's mean over six
+tones. The record is 2^18 points: over six seeds the SNDR at ff_hot fast spread by 0.19 dB (standard
+deviation, mean 70.57 dB) against 0.44 dB with 2^16 points, and the longer record counts the flicker noise
+down to 61 Hz in fast mode and 7.6 Hz in slow mode. x1 peaks at 0.67 to 0.68 FS and x2 at 0.59 to 0.60 FS.
 
 Dead band
 ~~~~~~~~~
@@ -949,10 +962,11 @@ Dead band
 The dead band is the largest DC input of 0.00005, 0.0001, 0.00015, 0.0002, 0.0003, 0.0004, 0.0005, 0.0007
 and 0.001 FS, of either sign, whose bitstream mean over 2^18 cycles stays below half of it. The scan holds
 the comparator's systematic offset alone, because its mismatch offset moves the loop's zero by (g/a1) x
-offset without widening the band. The model gives 0.0002 FS at tt in both modes (0.00015 to 0.0003 FS over
-the corners), against the 0.0001 FS target, so rows deadband_fast and deadband_slow stay open. The ideal
-loop of ``model/ideal_loop.py`` scanned positive inputs only from 0.0001 FS and read 0.0001 FS with the same
-gains. Scratch runs of the model at tt fast (not kept) show what sets the band:
+offset without widening the band. The model gives 0.0002 FS at tt in both modes (0.0002 to 0.0003 FS over
+the corners, CI run), against the 0.0001 FS target, so rows deadband_fast and deadband_slow stay open. The
+ideal loop of ``model/ideal_loop.py`` scanned positive inputs only, from 0.0001 FS up, and read 0.0001 FS
+with the same gains. Scratch runs of the model with the tt fast parameters of an earlier run of the same
+decks (not kept) show what sets the band:
 
 .. list-table:: Dead band of the model at tt fast, one change at a time (scratch runs)
    :header-rows: 1
@@ -972,8 +986,9 @@ gains. Scratch runs of the model at tt fast (not kept) show what sets the band:
    * - OTA1 at 60 dB
      - 0.00015
 
-Higher gains on both OTAs leave 0.00015 FS, so the resonator g = 0.0013 itself sets most of the band. A
-smaller g costs SQNR, which the 0.8 dB of SNDR margin at ss_hot cannot pay.
+Neither the noise, nor the measured coefficients, nor OTA2's gain near zero moves the band, and OTA1 at
+60 dB narrows it only to 0.00015 FS, so the resonator g = 0.0013 itself sets most of it. A smaller g costs
+SQNR, which the 0.65 dB of SNDR margin at ff_hot cannot pay, so the band stays at 0.0002 FS.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -983,7 +998,10 @@ ngspice processes side by side, while the block decks run for the model. The mod
 and 200 measured cycles at each bench input (read from the record, as main_fast does), and the bench prints
 the largest difference of the bitstream means.
 
-AGREE_TABLE
+In the CI run the transistor records read means of exactly 0, +0.3 and -0.5 over their 200 cycles, and
+so did the model, so agree is 0.0000 FS (limit 0.03 FS). Because the bench reads bitstreams only, its
+records run at reltol 1e-3, which gave the same 220 bits as main_fast's 3e-4 at tt in two thirds of the
+CPU time. It takes about 23.5 CPU-minutes.
 
 Running it
 ~~~~~~~~~~
@@ -994,7 +1012,27 @@ writes ``build/sndr/MODE`` with the -6 dBFS spectrum, SNDR against input level f
 steps, the peak SNDR, the dynamic range (from the levels at or below -40 dBFS, extrapolated to 0 dB SNDR)
 and the overload level (where SNDR falls 6 dB below its peak). ``make sndr`` runs both modes.
 
-SWEEP_TABLE
+.. list-table:: Model sweeps at tt (``make sndr`` in a fresh clone of the CI commit, 2026-12-25)
+   :header-rows: 1
+
+   * - Mode
+     - SNDR, SFDR at -6 dBFS (dB)
+     - Peak SNDR (dB) at level (dBFS)
+     - Dynamic range (dB)
+     - Overload (dBFS)
+   * - fast
+     - 70.92, 84.84
+     - 71.50 at -4
+     - 76.9
+     - -1.8
+   * - slow
+     - 71.26, 85.85
+     - 71.57 at -4
+     - 77.0
+     - -1.8
+
+At 0 dBFS the SNDR falls to about 43 dB in both modes. ``make sndr MODE=slow`` took 3 minutes 28 seconds in
+all and ``make sndr`` 6 minutes 8 seconds, almost all of it the block decks.
 
 Decimator
 ---------
@@ -1246,3 +1284,19 @@ Design failures
   first AC pass (voltage injection) found its operating point through ngspice's transient fallback, and the
   second (current injection) stopped there at "timestep too small". A reset before the second pass gives it
   the same start as the first, and both modes now print every figure.
+- The first OTA1 noise deck took ``.noise`` in the loop network of the pm decks and read 3.2 uV/sqrt(Hz) at
+  100 Hz, rising as 1/f^2 below 1 kHz. Its largest sources were the channel and gate-current noise of the
+  top-plate switches, which a static analysis holds on into Cs1 at DC. In the circuit that noise is sampled
+  kT/C, which the model adds itself, so the deck now takes OTA1 open loop with its bias and CMFB alone and
+  reads a clean 1/f below about 600 kHz.
+- The settling fit first used ngspice's ``meas ... cross=last`` inside a from/to window, which stopped with
+  "out of interval". The deck now writes both outputs and the fit is made in Python.
+- The p2 width was first read from the third rise of p2 to its third fall, and the third fall came first (a
+  negative width). The fall is now the first one after the rise.
+- ``make sndr`` first passed numpy numbers to the model as ``+amplitude=np.float64(...)``, which
+  ``$value$plusargs`` does not read, so every level of the sweep ran without a tone. Every plusarg is now a
+  plain number, and anything else stops the run.
+- With 2^16 points the SNDR moved by about 0.4 dB from seed to seed (70.1 to 71.4 dB at ff_hot fast), as
+  much as its margin. The record is now 2^18 points.
+- ``make sndr`` first stopped when ``signoff sim`` reported the missed dead band row. The sweep now runs
+  whenever the bench has left its parameters.

@@ -33,7 +33,7 @@ def measure(argv=None):
 
     # STEP
     # The final value is averaged over the last tenth of the record after the edge, so that a long
-    # lead-in before the edge can never pull the window into the settling itself.
+    # stretch before the edge can never pull the window into the settling itself.
     before = np.searchsorted(time, edge, side="right") - 1
     initial = float(output[before])
     final = window_mean(time, output, time[-1] - 0.1 * (time[-1] - edge), time[-1])

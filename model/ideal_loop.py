@@ -21,7 +21,7 @@ BETA2 = 0.55  # Ci2 / (Ci2 + Cs2 + Cd2 + Cp2)
 # RUN LENGTHS
 OSR = 64
 POINTS = 2 ** 17
-LEAD_IN = 4096  # samples dropped before every analysis
+SKIPPED = 4096  # samples dropped before every analysis
 TONE_BINS = (53, 101, 149, 199, 251, 307)  # odd, so coherent and not repeating; band edge is bin 1024
 TONE_AMPLITUDE = 0.5  # -6 dBFS
 DC_INPUTS = (0.0, 0.3, -0.5, 0.8)
@@ -166,21 +166,21 @@ def dead_band(loops):
     """Largest DC input of DEAD_BAND_INPUTS whose bitstream mean stays below half of it; 0 if none."""
     columns = [loop for loop in loops for _ in DEAD_BAND_INPUTS]
     inputs = np.array(DEAD_BAND_INPUTS * len(loops))
-    bits, _, _ = simulate(columns, inputs, LEAD_IN + DEAD_BAND_STEPS)
-    means = np.mean(bits[LEAD_IN:], axis=0).reshape(len(loops), len(DEAD_BAND_INPUTS))
+    bits, _, _ = simulate(columns, inputs, SKIPPED + DEAD_BAND_STEPS)
+    means = np.mean(bits[SKIPPED:], axis=0).reshape(len(loops), len(DEAD_BAND_INPUTS))
     return [max((u for u, mean in zip(DEAD_BAND_INPUTS, row) if mean < u / 2), default=0.0) for row in means]
 
 
 def tone_sqnr(loops):
     """SQNR of every tone of TONE_BINS at -6 dBFS, one row per loop."""
     columns = [loop for loop in loops for _ in TONE_BINS]
-    bits, _, _ = simulate(columns, tone_inputs(len(loops)), LEAD_IN + POINTS)
-    return np.array([[analyse(bits[LEAD_IN:, index * len(TONE_BINS) + k], OSR, "hann", signal_bin=tone)["sndr_db"]
+    bits, _, _ = simulate(columns, tone_inputs(len(loops)), SKIPPED + POINTS)
+    return np.array([[analyse(bits[SKIPPED:, index * len(TONE_BINS) + k], OSR, "hann", signal_bin=tone)["sndr_db"]
                       for k, tone in enumerate(TONE_BINS)] for index in range(len(loops))])
 
 
 def tone_inputs(count):
-    n = np.arange(-LEAD_IN, POINTS)[:, None]
+    n = np.arange(-SKIPPED, POINTS)[:, None]
     bins = np.array(TONE_BINS * count)[None, :]
     return TONE_AMPLITUDE * np.sin(2 * np.pi * bins * n / POINTS)
 
@@ -240,12 +240,12 @@ def main():
     variants += [Loop(**flat(40), dither=peak) for peak in DITHERS]
     variants.append(Loop(**flat(40), input_noise=SAMPLING_NOISE))
     loops = [variant for variant in variants for _ in TONE_BINS]
-    bits, peak1, peak2 = simulate(loops, tone_inputs(len(variants)), LEAD_IN + POINTS)
+    bits, peak1, peak2 = simulate(loops, tone_inputs(len(variants)), SKIPPED + POINTS)
     print(f"Tone at -6 dBFS, {POINTS} points, OSR {OSR}, Hann, SQNR mean of bins {TONE_BINS}")
     print(f"  {'loop':48s} {'max|x1|':>8s} {'max|x2|':>8s} {'SQNR dB':>8s} {'min':>6s} {'max':>6s}")
     for index, variant in enumerate(variants):
         columns = range(index * len(TONE_BINS), (index + 1) * len(TONE_BINS))
-        sqnr = [analyse(bits[LEAD_IN:, column], OSR, "hann", signal_bin=TONE_BINS[k])["sndr_db"]
+        sqnr = [analyse(bits[SKIPPED:, column], OSR, "hann", signal_bin=TONE_BINS[k])["sndr_db"]
                 for k, column in enumerate(columns)]
         print(f"  {describe(variant):48s} {max(peak1[columns]):8.3f} {max(peak2[columns]):8.3f} "
               f"{np.mean(sqnr):8.2f} {min(sqnr):6.2f} {max(sqnr):6.2f}")
@@ -274,9 +274,9 @@ def main():
                 + [Loop(**flat(40), input_noise=SAMPLING_NOISE)])
     loops = [variant for variant in variants for _ in SMALL_INPUTS]
     inputs = np.array(SMALL_INPUTS * len(variants))
-    bits, _, _ = simulate(loops, inputs, LEAD_IN + SMALL_STEPS)
-    means = np.mean(bits[LEAD_IN:], axis=0)
-    print(f"Small DC inputs, bitstream mean over {SMALL_STEPS} steps after {LEAD_IN}")
+    bits, _, _ = simulate(loops, inputs, SKIPPED + SMALL_STEPS)
+    means = np.mean(bits[SKIPPED:], axis=0)
+    print(f"Small DC inputs, bitstream mean over {SMALL_STEPS} steps after {SKIPPED}")
     for index, variant in enumerate(variants):
         print(f"  {describe(variant)}")
         print(f"    {'input':>8s} {'mean':>10s} {'error':>10s}")
@@ -292,16 +292,16 @@ def main():
     print(f"Dither added to the input, g = {G:g}, A = 40 dB: SQNR at -6 dBFS, and the bitstream mean "
           f"over {SMALL_STEPS} steps for small DC inputs")
     for name, shape in shapes.items():
-        steps = LEAD_IN + POINTS
+        steps = SKIPPED + POINTS
         columns = len(TONE_BINS)
         bits, _, _ = simulate([Loop(**flat(40))] * columns, tone_inputs(1) + shape(steps, columns), steps)
-        sqnr = [analyse(bits[LEAD_IN:, k], OSR, "hann", signal_bin=TONE_BINS[k])["sndr_db"]
+        sqnr = [analyse(bits[SKIPPED:, k], OSR, "hann", signal_bin=TONE_BINS[k])["sndr_db"]
                 for k in range(columns)]
         inputs = np.array(SMALL_INPUTS[:4])
-        steps = LEAD_IN + SMALL_STEPS
+        steps = SKIPPED + SMALL_STEPS
         bits, _, _ = simulate([Loop(**flat(40))] * len(inputs),
                               inputs[None, :] + shape(steps, len(inputs)), steps)
-        means = " ".join(f"{u:g}: {mean:.6f}" for u, mean in zip(inputs, np.mean(bits[LEAD_IN:], axis=0)))
+        means = " ".join(f"{u:g}: {mean:.6f}" for u, mean in zip(inputs, np.mean(bits[SKIPPED:], axis=0)))
         print(f"  {name:46s} SQNR {np.mean(sqnr):6.2f} dB   {means}")
     print()
 

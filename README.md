@@ -16,7 +16,9 @@ noise-transfer zeros in band:
 Both integrators use current-mirror OTAs whose NMOS mirrors are frequency-dependent current mirrors: an rppd
 resistor from drain to gate of each diode device and a crossed MIM feedforward capacitor carry the
 high-frequency current around the mirror. OTA2 also carries a weak-inversion cross-coupled pair on its
-outputs, which raises its gain near zero output and narrows the resonator's dead band to 0.0001 FS.
+outputs, which raises its gain near zero output and narrows the resonator's dead band. A real-number model in
+SystemVerilog, fed at each corner by simulations of the transistor blocks, gives the SNDR, and a sinc3
+decimator by 16 turns the bitstream into 13-bit words.
 
 ```
              p1d          p1            p2 (top)                  p1d                   p2 fall
@@ -50,7 +52,13 @@ block. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ
 
 | Parameter | Limit | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, fast and slow mode, -6 dBFS | >= 70 | | | | dB | | not built (real-number model) |
+| SNDR, fast mode, -6 dBFS tone at 36.4 kHz | >= 70 | 70.65 | 70.92 | 71.52 | dB | model (extracted OTA1) | sndr_fast |
+| SNDR, slow mode, -6 dBFS tone at 4.6 kHz | >= 70 | 70.88 | 71.26 | 71.99 | dB | model (extracted OTA1) | sndr_slow |
+| SFDR, fast mode (stretch) | >= 80 | 84.28 | 84.84 | 88.00 | dB | model (extracted OTA1) | sndr_fast |
+| Model against transistors, largest bitstream mean difference at DC 0, +0.3, -0.5 FS | <= 0.03 | | 0.0000 | | FS | model and extracted | agree, tt only |
+| Peak SNDR / dynamic range / overload level, fast | | | 71.50 at -4 dBFS / 76.9 / -1.8 dBFS | | dB | model (extracted OTA1) | `make sndr`, tt (design notes) |
+| Peak SNDR / dynamic range / overload level, slow | | | 71.57 at -4 dBFS / 77.0 / -1.8 dBFS | | dB | model (extracted OTA1) | `make sndr`, tt (design notes) |
+| Schreier figure of merit with the peak SNDR, fast / slow | | | 153.6 / 150.3 | | dB | model and extracted (power) | `make datasheet` |
 | OTA1 phase margin, fast (lowest OTA1 loop) | >= 60 | 84.1 | 86.1 | 91.6 | deg | extracted | pm_fast |
 | OTA1 phase margin, slow | >= 60 | 80.7 | 82.3 | 86.5 | deg | extracted | pm_slow |
 | Settling, 0.3 V step to 0.5 %, fast | <= 25 | 12.38 | 16.24 | 21.45 | ns | extracted | settle_fast |
@@ -82,7 +90,14 @@ block. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ
 | Bitstream mean at DC 0 / +0.3 / -0.5 FS, fast, five mismatch samples | 0.03 off | | 0 / 0.3 to 0.31 / -0.5 to -0.49 | | FS | extracted | `make mc` (design notes) |
 | FDCM against plain mirrors, phase margin fast / slow | | | 85.9 / 79.8 against 73.1 / 67.5 | | deg | extracted (plain mirrors on the schematic) | `make fdcm` (fdcm_compare, tt, outside CI) |
 | FDCM against plain mirrors, unity-gain frequency fast / slow | | | 96.2 / 48.2 against 110.7 / 56.9 | | MHz | extracted (plain mirrors on the schematic) | `make fdcm` (fdcm_compare, tt, outside CI) |
-| Resonator dead band, every corner and mode (gains from ota1_gain and ota2_gain) | <= 0.0001 | | 0.0001 | | FS | model | `python3 model/ideal_loop.py` |
+| Resonator dead band, fast / slow, every noise source on (not met) | <= 0.0001 | | 0.0002 / 0.0002 | | FS | model (extracted OTA1) | sndr_fast, sndr_slow, tt |
+| Resonator dead band in the ideal loop, positive inputs only, gains from ota1_gain and ota2_gain | | | 0.0001 | | FS | ideal loop | `python3 model/ideal_loop.py` |
+| x1 peak at -6 dBFS | <= 1 | | 0.67 | | FS | model (extracted OTA1) | sndr_fast, tt |
+| Model bitstream, Verilator against Icarus over 2^16 points: bits that differ | 0 | | 0 | | | model | sndr_fast, tt |
+| Decimator against its 46-tap reference and typed-in runs: mismatched words | 0 | | 0 | | | RTL | decim_bench (no corner) |
+| Decimator outputs unknown after reset (Icarus) | 0 | | 0 | | | RTL | decim_bench (no corner) |
+| Decimator setup / hold slack, slow and fast corners, 5 % derate | >= 0 | | 23.08 / 0.121 | | ns | routed | decim_flow (no corner) |
+| Decimator DRC, antenna and unrouted violations | 0 | | 0 | | | routed | decim_flow (no corner) |
 | Ideal-loop SQNR at -6 dBFS, g = 0.0013, circuit gains against swing, worst corner | | | 73.04 | | dB | model | `python3 model/ideal_loop.py` |
 
 ![x1, x2 and BS of the whole modulator in fast mode at tt](doc/main_fast_tt.png)
@@ -92,8 +107,9 @@ The plot shows both integrator outputs and the bitstream of the main_fast record
 after a run.
 
 The design notes (`doc/design_notes.rst`) hold the block figures, the crossings of supply, temperature and
-passives, the mismatch runs, and every design failure with its cause and fix. Still open: the SNDR and agreement
-rows and the other parts listed in `signoff/pending`, among them the 19 ns settling target at
+passives, the mismatch runs, the real-number model, the decimator, and every design failure with its cause
+and fix. Still open, as listed in `signoff/pending`: the dead band of 0.0002 FS against its 0.0001 FS target,
+the SNDR budget of 71.5 dB (70.65 dB at the worst corner, the 70 dB limit is met), the 19 ns settling target at
 ss_cold and ss_hot (the 25 ns limit is met) and the stability bench's fixtures at ff, 1.32 V, -20 C.
 
 ## Layout
@@ -122,12 +138,13 @@ Two latch-up and spacing rules of the specification are covered as follows:
 | Schematic simulation | block benches and the whole modulator at the four corners of the specification, in CI |
 | Crossings of supply, temperature and passives | run once outside CI for each block's shortest bench and the stability bench (design notes); the stability bench gives no figure at ff, 1.32 V, -20 C (pending) |
 | Mismatch | OTA1 and comparator offset rows over 20 samples in CI; `make mc` over the whole modulator run once outside CI (design notes) |
-| Real-number model, SNDR rows | not built; `sndr_fast`, `sndr_slow` and `agree` are pending |
+| Real-number model | `model/atrivo_model.sv` in Verilator and Icarus, fed at every corner and mode by block decks on the extracted OTA1 (sndr_fast, sndr_slow), compared with the transistors at tt (agree), in CI |
 | Decimator | sinc3 by 16 in SystemVerilog (`rtl/`), its bench in Icarus and Verilator around the model (`tb/`), and the stock OpenROAD flow at the slow and fast corners (`flow/`), rows `decim_` in CI (design notes) |
 | Layout | OTA1 with its CMFB drawn (`layout/ota1.py`, Layout section above); the other blocks are schematics |
 | DRC, LVS, extraction of OTA1 | the kit's DRC, Netgen LVS and Magic extraction in `signoff run signoff/ota1.toml`, in CI |
 | Extracted simulation | every bench that holds OTA1 simulates its extracted netlist, in CI |
 | Latch-up rule LU.b by area | `layout/lu_b.py`, row lu_b in `signoff/ota1.toml`, with a planted layout fault, in CI |
+| Datasheet | `doc/datasheet.rst` with its plots, generated by `make datasheet` from the CI run's report and the model sweeps |
 
 ## Use
 
@@ -144,12 +161,14 @@ missing and calls `make test`. Other targets:
     make corners      # whole modulator at the four corners
     make mc           # whole modulator at DC 0, +0.3, -0.5 FS over 5 mismatch samples (MC_SAMPLES, MC_JOBS), then OTA1's offset over 20
     make switches     # switch bench at ss_cold
+    make sndr         # model at tt, both modes: SNDR, SFDR, spectrum and SNDR against level into build/sndr (MODE=slow for one mode)
     make decim        # decimator bench in Icarus and Verilator, then its OpenROAD flow
     make fdcm         # frequency-dependent against plain mirrors, into build/fdcm
     make datasheet    # doc/datasheet.rst and its plots from the last sign-off run, make sndr and make fdcm
 
 `make datasheet` reads the report of the last `signoff run signoff/atrivo.toml` (REPORT names another folder)
-and stops if there is none.
+and stops if there is none. The datasheet in `doc/datasheet.rst` was generated from the CI run of 2026-12-25
+in a fresh clone, after `make sndr` there.
 
 The project needs these tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's
 PCells, Magic, Netgen, Python 3.11 with NumPy and pytest, GNU make, Icarus Verilog, Verilator with g++, Yosys,
@@ -165,7 +184,7 @@ failed is listed in `signoff/pending`, which CI prints.
 | `benches/` | ngspice decks, one a bench |
 | `meas/` | Python measurement code run after the benches (bitstream mean, settling, spectrum), and the worst-corner selection of a sign-off run |
 | `layout/` | the drawing script of OTA1 with its CMFB, and our own LU.b check |
-| `model/` | the ideal loop that sized the capacitors and the dead band |
+| `model/` | the real-number model, the scripts that feed it from the block decks (sndr, agree, sweep), and the ideal loop that sized the capacitors |
 | `rtl/` | the sinc3 decimator |
 | `tb/` | the decimator's testbench and the script that runs it in both simulators |
 | `flow/` | the decimator's OpenROAD flow script, its configuration, constraints and report hook |
