@@ -796,11 +796,12 @@ A step bound of 1 ns in main_fast saved only 8 % and a reltol of 1e-3 there move
 0.13 mV, so main_fast keeps 0.5 ns and takes 3e-4. A coarser ota1_gain (1 / 10 ns) saved nothing more.
 Before the model's benches the CI run took 22 minutes of wall time and 125 CPU-minutes.
 
-The model's benches added about 60 CPU-minutes. The first CI run with them (``.ci/run`` in a fresh clone with
-an empty HOME, 8 cores) took 203 CPU-minutes, over the 200 that CI may use. Two changes brought it down:
+The benches of the model and the decimator first added 78 CPU-minutes: the first CI run with them
+(``.ci/run`` in a fresh clone with an empty HOME, 8 cores) took 203 CPU-minutes, over the 200 that CI may
+use. Two changes brought it down:
 the agree bench runs its three whole-modulator records at reltol 1e-3, which gave the same 220 bits as 3e-4
 at tt in 387 against about 580 CPU-seconds a record, and ota2_gain runs only the pass of its mode for the
-model. The CI run of 2026-12-25 on the commit that carries them took 30 minutes 28 seconds of wall time and
+model. The CI run of 2026-12-25 on the commit that brought them (f53bb8f) took 30 minutes 28 seconds of wall time and
 182 CPU-minutes (10870 s user and 56 s system), with make test's part at 1826 s (spec 1503 s, faults 286
 s). Its longest bench is agree at tt: run alone (``signoff sim signoff/atrivo.toml agree --corner tt -j 1``,
 OTA1's extraction included) it took 23.5 CPU-minutes in 7 minutes 20 seconds, three records side by side
@@ -960,7 +961,8 @@ Dead band
 ~~~~~~~~~
 
 The dead band is the largest DC input of 0.00005, 0.0001, 0.00015, 0.0002, 0.0003, 0.0004, 0.0005, 0.0007
-and 0.001 FS, of either sign, whose bitstream mean over 2^18 cycles stays below half of it. The scan holds
+and 0.001 FS, of either sign, whose bitstream mean over 2^18 cycles stays below half of it (0.00005 FS
+when none does). The scan holds
 the comparator's systematic offset alone, because its mismatch offset moves the loop's zero by (g/a1) x
 offset without widening the band. The model gives 0.0002 FS at tt in both modes (0.0002 to 0.0003 FS over
 the corners, CI run), against the 0.0001 FS target, so rows deadband_fast and deadband_slow stay open. The

@@ -8,22 +8,22 @@ module atrivo_model (
 );
 
   // PARAMETERS
-  // The defaults are typical values. A run at a corner gives each of them as a plusarg (+a1=0.2477),
-  // from the block simulations at that corner.
+  // The defaults are the typical corner's fast-mode values of the CI run, for benches that give no
+  // plusargs. A run at a corner gives each of them as a plusarg (+a1=0.2477) from its block simulations.
   real fs_hz = 16.0e6;
   real full_scale_v = 0.5;
   real a1 = 0.2477, g = 0.0013, b2 = 0.4902, c2 = 0.2452;  // loop coefficients with sign
   real beta1 = 0.75, beta2 = 0.55;                          // integrator feedback factors
-  real p2_ns = 30.0;                                        // integrating phase
-  real tau1_ns = 3.0, slew1_v_ns = 0.15;                    // OTA1 settling
-  real tau2_ns = 3.0, slew2_v_ns = 0.08;                    // OTA2 settling
-  real ota1_inv_gain_0 = 0.0071, ota1_inv_gain_1 = 0.0, ota1_inv_gain_2 = 0.01;
-  real ota1_inv_gain_3 = 0.0, ota1_inv_gain_4 = 0.0;        // 1/A1 against output volts
+  real p2_ns = 30.7;                                        // integrating phase
+  real tau1_ns = 1.18, slew1_v_ns = 0.43;                   // OTA1 settling
+  real tau2_ns = 2.17, slew2_v_ns = 0.057;                  // OTA2 settling
+  real ota1_inv_gain_0 = 0.00659, ota1_inv_gain_1 = -0.0002, ota1_inv_gain_2 = 0.0016;
+  real ota1_inv_gain_3 = 0.0014, ota1_inv_gain_4 = 0.0018;  // 1/A1 against output volts
   real ota2_idle_db = 49.9, ota2_swing_db = 41.1, ota2_width_v = 0.0362;
-  real cs1_pf = 1.0, temp_k = 300.15;
-  real ota1_thermal_estimate_v2_hz = 2.5e-17, ota1_flicker_estimate_v2 = 1.0e-12, ota1_noise_gain = 1.333;
-  real cmp_offset_v = 0.0, cmp_mismatch_v = 0.05, cmp_noise_v = 0.5e-3;
-  real ron_vin_0 = 300.0, ron_vin_1 = 350.0, ron_vin_2 = 400.0, ron_vin_3 = 350.0, ron_vin_4 = 300.0;
+  real cs1_pf = 1.003, temp_k = 300.15;
+  real ota1_thermal_estimate_v2_hz = 4.5e-17, ota1_flicker_estimate_v2 = 2.7e-11, ota1_noise_gain = 1.333;
+  real cmp_offset_v = 0.0, cmp_mismatch_v = 0.05, cmp_noise_v = 0.47e-3;
+  real ron_vin_0 = 60.0, ron_vin_1 = 85.0, ron_vin_2 = 133.0, ron_vin_3 = 230.0, ron_vin_4 = 285.0;
 
   // INPUT
   real amplitude = 0.5;  // FS peak, -6 dBFS

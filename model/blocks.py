@@ -2,7 +2,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -182,7 +181,7 @@ def measure(mode, place):
     settling = settling_fit(place["dir"] / "settle.dat", integrators["settle_start_ns"],
                             integrators["settle_end_ns"])
     ota2, _ = simulate("ota2_gain", place, {"only": 1 - setting["fast"]}, (f"idle_{mode}_db", f"swing_{mode}_db"))
-    noise, _ = simulate("model_ota1_noise", place, {"fast": setting["fast"]}, ("noise_points",))
+    simulate("model_ota1_noise", place, {"fast": setting["fast"]}, ("noise_points",))
     thermal, flicker = noise_fit(place["dir"] / "ota1_noise.dat")
     switch, _ = simulate("model_switch", place, None, ("cs1_pf",) + tuple(f"ron_vin_{k}" for k in range(5)))
     offset, _ = simulate("comparator_offset", place, None, ("offset_mv",))

@@ -25,7 +25,8 @@ def spectrum_figures(bits, bin_=run.TONE_BIN):
 
 
 def dead_band(runner, folder, params):
-    """Largest scanned DC input whose bitstream mean stays below half of it, either sign.
+    """Largest scanned DC input whose bitstream mean stays below half of it, either sign, and the lowest
+    input of the scan when none does.
 
     The comparator's mismatch offset moves the loop's zero by (g/a1) x offset without widening
     the dead band, so the scan holds the systematic offset alone.
