@@ -803,11 +803,13 @@ the agree bench runs its three whole-modulator records at reltol 1e-3, which gav
 at tt in 387 against about 580 CPU-seconds a record, and ota2_gain runs only the pass of its mode for the
 model. The CI run of 2026-12-25 on the commit that brought them (f53bb8f) took 30 minutes 28 seconds of wall time and
 182 CPU-minutes (10870 s user and 56 s system), with make test's part at 1826 s (spec 1503 s, faults 286
-s). Its longest bench is agree at tt: run alone (``signoff sim signoff/atrivo.toml agree --corner tt -j 1``,
+s). The CI run of the next commit (a9b1d41), which changed only the model's defaults and comments, gave the
+same values in every row and took 28 minutes 51 seconds and 174 CPU-minutes (10403 s user and 55 s
+system), with make test's part at 1729 s. Its longest bench is agree at tt: run alone (``signoff sim signoff/atrivo.toml agree --corner tt -j 1``,
 OTA1's extraction included) it took 23.5 CPU-minutes in 7 minutes 20 seconds, three records side by side
 with the block decks. The longest single process is main_fast at ff_hot, about 10 minutes. On a
-2-core machine the same 182 CPU-minutes would take about 91 minutes of wall time with both cores busy (an
-estimate; CI was not run on 2 cores).
+2-core machine 174 to 182 CPU-minutes would take about 87 to 91 minutes of wall time with both cores busy
+(an estimate; CI was not run on 2 cores).
 
 Real-number model
 -----------------
@@ -1184,6 +1186,10 @@ decim_flow --corner tt`` (``make decim``) on the merged model:
    * - CPU time (user and system), decim_bench / decim_flow
      - 36 s / 171 s
      -
+
+The flow's power report at the 16 MHz clock gives 0.44 mW at the slow library corner and 0.68 mW at the
+fast one. It uses OpenSTA's default switching activity, not a simulated bitstream, so it is an estimate that
+no row judges. The specification's power rows cover the modulator alone.
 
 Design failures
 ---------------
