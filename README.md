@@ -43,9 +43,10 @@ decimator by 16 turns the bitstream into 13-bit words.
 
 ## Key parameters
 
-Every figure below comes from the CI run of 2026-12-25 (`.ci/run` in a fresh clone; `signoff run
-signoff/atrivo.toml` and `signoff run signoff/ota1.toml`, per-corner values in
-`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The view column says what was
+Every figure below comes from the CI run of 2026-12-25 on commit a9b1d41 (`.ci/run` in a fresh clone;
+`signoff run signoff/atrivo.toml` and `signoff run signoff/ota1.toml`, per-corner values in
+`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The run before it, on f53bb8f,
+gave the same value in every row. The view column says what was
 simulated: "extracted" is OTA1 with its CMFB from the drawn layout (Magic extraction) with every other block
 on its schematic (SG13G2 devices with junction areas and estimated wire loads); "schematic" holds no drawn
 block. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ is tt.
