@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import bitstream  # noqa: E402
 from meas.records import RecordError  # noqa: E402
 from model import blocks, run  # noqa: E402
-from model.sndr import write_params  # noqa: E402
+from model.sndr import publish_params  # noqa: E402
 
 INPUTS = (0.0, 0.3, -0.5)
 START = 20
@@ -44,10 +44,7 @@ def bench():
         for _, _, process, log in processes:
             process.wait()
             log.close()
-    write_params(folder / "params.txt", params)
-    print("# model parameters, fast mode; OTA1 noise is an estimate from .noise")
-    for name, value in params.items():
-        print(f"{name} = {value:.6g}")
+    publish_params(folder, params, "model parameters, fast mode")
 
     runner = run.build(folder / "verilator_model", "verilator")
     worst = 0.0

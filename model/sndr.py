@@ -52,24 +52,19 @@ def write_params(path, params):
             output.write(f"{name} = {value!r}\n")
 
 
-def read_params(path):
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != 3 or fields[1] != "=":
-            raise blocks.BlockError(f"{path}:{number}: not 'name = value'")
-        params[fields[0]] = int(fields[2]) if fields[2].isdigit() else float(fields[2])
-    return params
+def publish_params(folder, params, heading):
+    """Write the parameters into the run folder and print each, so the report shows what fed the model."""
+    write_params(folder / "params.txt", params)
+    print(f"# {heading}; OTA1 noise is an estimate from .noise")
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
 
 
 def bench(mode):
     place = blocks.corner()
     folder = place["dir"]
     params = blocks.measure(mode, place)
-    write_params(folder / "params.txt", params)
-    print(f"# model parameters at {place['name']}, {mode} mode; OTA1 noise is an estimate from .noise")
-    for name, value in params.items():
-        print(f"{name} = {value:.6g}")
+    publish_params(folder, params, f"model parameters at {place['name']}, {mode} mode")
 
     runner = run.build(folder / "verilator_model", "verilator")
     bits, peaks = run.record(runner, folder, "tone", dict(params, **tone()))

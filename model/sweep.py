@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas.records import RecordError  # noqa: E402
+from meas.records import RecordError, read_values  # noqa: E402
 from meas.spectrum import power_spectrum  # noqa: E402
 from model import blocks, run  # noqa: E402
-from model.sndr import read_params, spectrum_figures, tone, write_params  # noqa: E402
+from model.sndr import spectrum_figures, tone, write_params  # noqa: E402
 
 LEVELS = np.arange(-80, 1, 2)  # dBFS
 DROP = 6  # dB below the peak SNDR that marks overload
@@ -34,7 +34,7 @@ def overload(levels, sndr):
 
 
 def sweep(run_folder, out, mode, corner):
-    params = read_params(run_folder / "params.txt")
+    params = read_values(run_folder / "params.txt", ())
     out.mkdir(parents=True, exist_ok=True)
     write_params(out / "params.txt", params)
     runner = run.build(out / "verilator_model", "verilator")
