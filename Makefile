@@ -107,9 +107,12 @@ $(FDCM_OUT)/spec/fdcm_compare/tt/run.log: benches/fdcm_compare.sp benches/fixtur
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration runs, and the target fails at the end if any of them failed.
 signoff: layout
-	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
 
 test: pytest signoff

@@ -5,6 +5,8 @@ Atrivo loop coefficients a1, g, b2, c2 with sign, read per cycle from the transi
 .include ip/ota2.sp
 .include ip/cmfb.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 
 * Cycle k integrates in p2 from k tclk with D(k) and the VIN sampled in the p1 just before it.

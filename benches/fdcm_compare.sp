@@ -4,6 +4,8 @@ Atrivo OTA1 against the plain-mirror fixture: p2 loop phase margin, unity-gain f
 .include ip/ota2.sp
 .include ip/cmfb.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 .include benches/fixtures/ota1_plain.sp
 

@@ -6,6 +6,8 @@ Atrivo whole modulator on transistors, fast mode, 20 start-up and 200 measured c
 .include ip/cmfb.sp
 .include ip/comparator.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 .include ip/atrivo.sp
 
@@ -17,7 +19,7 @@ Atrivo whole modulator on transistors, fast mode, 20 start-up and 200 measured c
 set num_threads=1
 save v(clk) v(bs) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vsup) i(vsup) i(vrp) i(vrn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1) v(xdut.p2)
-+ v(xdut.xsc.b2p) v(xdut.xsc.b2n)
++ v(xdut.xsc.xint2.b2p) v(xdut.xsc.xint2.b2n)
 * The plain operating point search fails at ss_cold, so ngspice finds it by a transient with the
 * supplies ramped over 2 us in 2 ns steps (optran); the 20 start-up cycles then run from that operating point.
 * 10 ns steps stopped the ramp with "timestep too small" in most mismatch samples.
@@ -48,7 +50,7 @@ echo "pref_mw = $&pref_mw"
 
 * Cs2 sample error: differential bottom-plate voltage minus x1 as the top plate opens (p1 falls), every
 * tenth measured cycle. The common-mode part is top-plate charge injection, which the differential path rejects.
-let e2 = v(xdut.xsc.b2p) - v(xdut.xsc.b2n) - x1
+let e2 = v(xdut.xsc.xint2.b2p) - v(xdut.xsc.xint2.b2n) - x1
 let half = v(vsup)[0]/2
 let worst = 0
 let cycle = 30

@@ -6,6 +6,8 @@ Atrivo whole modulator on transistors, slow mode, 20 start-up and 200 measured c
 .include ip/cmfb.sp
 .include ip/comparator.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 .include ip/atrivo.sp
 

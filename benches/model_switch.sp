@@ -1,5 +1,5 @@
 Atrivo input switch on-resistance against voltage and the Cs1 unit capacitance, for the model
-.include ip/scint.sp
+.include ip/int1.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Atrivo OTA1 alone, fast mode: settling of a 0.3 V differential step in its p2 network, bench clocks and bias
 .include ip/ota1.sp
 .include ip/cmfb.sp
-.include ip/scint.sp
+.include ip/int1.sp
 
 * Six clock cycles let the CMFB settle, then p2 stays high. The inputs step by 1.2 V differential
 * 0.5 ns after that last p2 edge, so Cs1/Ci1 = 1/4 moves the outputs by 0.3 V, as in settle_fast.

@@ -5,6 +5,8 @@ Atrivo OTA1 DC gain: a staircase walks x1 over about +-0.6 V with clocks and CMF
 .include ip/ota2.sp
 .include ip/cmfb.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 
 * Each p2 moves x1 by a1 (u - v) FS = 0.125 V with u = 0: four settling cycles with D

@@ -4,6 +4,8 @@ Atrivo OTA1 loop gain, slow mode: p2 without and with Cs2, p1 with Cs2, double i
 .include ip/ota2.sp
 .include ip/cmfb.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 
 * Phase lines are held at the logic levels of each loop (1 = on). p2 with Cs2 closes p1d as well, so x1

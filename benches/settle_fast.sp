@@ -5,6 +5,8 @@ Atrivo first integrator, fast mode: settling of a 0.3 V differential p2 step, CL
 .include ip/ota2.sp
 .include ip/cmfb.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 
 * Seven cycles with VIN = +0.5 V differential against D = 1 move nothing. VIN steps to +0.7 V in

@@ -5,6 +5,8 @@ Atrivo stability: OTA2 differential loops and both common-mode loops, both phase
 .include ip/ota2.sp
 .include ip/cmfb.sp
 .include ip/dacdrv.sp
+.include ip/int1.sp
+.include ip/int2.sp
 .include ip/scint.sp
 
 * One clocked transient runs the integrators in fast mode and then in slow mode, and gives

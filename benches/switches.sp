@@ -1,5 +1,6 @@
 Atrivo switch bench: on-resistance over each node range and the R x C of each p2 path
-.include ip/scint.sp
+.include ip/int1.sp
+.include ip/int2.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -22,10 +22,61 @@ done
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 cd "$run"
-rm -rf logs objects reports results tmp
-mkdir tmp
-TMPDIR=$run/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
-  NUM_CORES=2 finish drc >flow.log 2>&1 || { tail -n 40 flow.log >&2; fail "the flow stopped, see $run/flow.log"; }
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" NUM_CORES=2)
+
+# CPU ticks used so far by the live processes of one process group
+group_ticks() {
+  python3 - "$1" <<'PY'
+import os
+import sys
+
+group, ticks = int(sys.argv[1]), 0
+for pid in filter(str.isdigit, os.listdir("/proc")):
+    try:
+        stat = open(f"/proc/{pid}/stat").read()
+    except OSError:
+        continue
+    fields = stat[stat.rindex(")") + 2:].split()
+    if int(fields[2]) == group:
+        ticks += int(fields[11]) + int(fields[12])
+print(ticks)
+PY
+}
+
+# SYNTHESIS
+# yosys and yosys-abc can deadlock on the pipe between them, both idle, and the step then never ends
+# (OpenROAD-flow-scripts issue "yosys-abc deadlocks on Ubuntu 24.04 (glibc 2.39) when invoked via pipe").
+# The step runs in a process group of its own. A group that has used no CPU for IDLE_POLLS polls of 5 s is
+# taken as hung, stopped, and run again from a clean folder, three times at most.
+IDLE_POLLS=24
+attempts=0
+while :; do
+  attempts=$((attempts + 1))
+  rm -rf logs objects reports results tmp
+  mkdir tmp
+  TMPDIR=$run/tmp setsid "${flow[@]}" synth >synth.log 2>&1 &
+  group=$!
+  last=-1
+  idle=0
+  while kill -0 "$group" 2>/dev/null; do
+    sleep 5
+    ticks=$(group_ticks "$group")
+    if [ "$ticks" = "$last" ]; then idle=$((idle + 1)); else idle=0; fi
+    last=$ticks
+    [ "$idle" -lt "$IDLE_POLLS" ] || break
+  done
+  if [ "$idle" -lt "$IDLE_POLLS" ]; then
+    wait "$group" || { tail -n 40 synth.log >&2; fail "synthesis stopped, see $run/synth.log"; }
+    break
+  fi
+  kill -KILL -- "-$group" 2>/dev/null || true
+  wait "$group" 2>/dev/null || true
+  echo "decim_flow: synthesis attempt $attempts used no CPU for $((IDLE_POLLS * 5)) s and was stopped" >&2
+  [ "$attempts" -lt 3 ] || fail "synthesis hung in each of $attempts attempts, see $run/synth.log"
+done
+
+# PLACE, ROUTE, DRC
+TMPDIR=$run/tmp "${flow[@]}" finish drc >flow.log 2>&1 || { tail -n 40 flow.log >&2; fail "the flow stopped, see $run/flow.log"; }
 
 # REPORTS
 reports=$run/reports/ihp-sg13g2/atrivo_decim/base
@@ -64,6 +115,7 @@ density_markers=$(awk '$1 == "density_markers" && $2 == "=" { print $3 }' <<<"$d
 # FIGURES
 lower() { awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'; }
 
+echo "synth_attempts = $attempts"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_slow_ns = $hold_slow"

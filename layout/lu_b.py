@@ -14,14 +14,15 @@ def shapes(layout, cell, number, datatype):
 
 
 # The rule is judged on the layout that the netlist under sign-off was extracted from: both must
-# hold the same number of gates (one extracted device a finger).
+# hold the same number of gates (one finger a gate, counted by ng where fingers are merged).
 def check_netlist(gates, path):
     devices = 0
     with open(path) as netlist:
         for line in netlist:
             words = line.split()
             if words and words[0][0] in "Xx" and any(w.startswith("sg13_lv_") for w in words):
-                devices += 1
+                fingers = [w.split("=", 1)[1] for w in words if w.lower().startswith("ng=")]
+                devices += int(float(fingers[0])) if fingers else 1
     if devices != gates:
         sys.exit(f"lu_b: the layout has {gates} gates and {path} has {devices} transistors")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("ota1", "ota2", "cmfb", "comparator", "clockgen", "bias", "dacdrv")
+CELLS = ("ota1", "ota2", "cmfb", "comparator", "clockgen", "bias", "dacdrv", "int1", "int2")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 BOLTZMANN = 1.380649e-23
@@ -44,11 +44,12 @@ def inline(path, seen=()):
             lines.append(line)
             continue
         target = (ROOT / match.group(1)).resolve()
-        if target.parent == ROOT / "ip" and target.stem in CELLS:
-            continue
         if target in seen or not target.is_file():
             raise BlockError(f"{path.name}: cannot include {match.group(1)}")
-        lines.extend(inline(target, seen + (target,)).splitlines())
+        text = inline(target, seen + (target,))
+        if target.parent == ROOT / "ip":
+            text = re.sub(rf"(?ims)^\.subckt\s+({'|'.join(CELLS)})\s.*?^\.ends\b[^\n]*\n?", "", text)
+        lines.extend(text.splitlines())
     return "\n".join(lines) + "\n"
 
 
