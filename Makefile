@@ -48,14 +48,26 @@ fdcm: layout
 	$(SIGNOFF) sim $(CONFIG) fdcm_compare --corner tt -j 1 --out $(FDCM_OUT)
 
 # LAYOUT AND EXTRACTION
-# OTA1 is the one drawn block. The modulator run simulates its extracted netlist.
+# Each drawn cell: its GDS and picture, then Magic's netlist (signoff extract, with the configuration's
+# own netlist switched off) and the netlist with merged fingers that every bench simulates.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := ota1 ota2 int1 int2 comparator
 
-layout:
-	OTA1_PNG=doc/ota1_layout.png $(KLAYOUT) -r layout/ota1.py
+layout: $(DRAWN:%=build/merged/%.spice)
+
+build/layout/ota1.gds build/layout/ota2.gds: build/layout/%.gds: layout/ota.py layout/draw.py
+	env "$$(echo $* | tr a-z A-Z)_PNG=doc/$*_layout.png" $(KLAYOUT) -r layout/ota.py -rd cell=$*
+
+build/layout/int1.gds build/layout/int2.gds build/layout/comparator.gds: build/layout/%.gds: layout/%.py layout/draw.py
+	env "$$(echo $* | tr a-z A-Z)_PNG=doc/$*_layout.png" $(KLAYOUT) -r layout/$*.py
+
+build/merged/ota1.spice build/merged/ota2.spice: ip/cmfb.sp
+build/merged/%.spice: build/layout/%.gds ip/%.sp signoff/%.toml layout/merge.py
+	$(SIGNOFF) extract signoff/$*.toml $* -D netlist= --to build/extracted
+	@mkdir -p build/merged
+	python3 layout/merge.py build/extracted/$*.spice $@
 
 extract: layout
-	$(SIGNOFF) extract signoff/ota1.toml ota1
 	$(SIGNOFF) sim $(CONFIG) main_$(MODE) --corner tt --at uin=$(INPUTS)
 
 # REAL-NUMBER MODEL
@@ -100,7 +112,7 @@ $(SNDR_OUT)/%/sndr.txt:
 
 # Without --out the run would empty build/signoff/atrivo, the report that the datasheet reads.
 $(FDCM_OUT)/spec/fdcm_compare/tt/run.log: benches/fdcm_compare.sp benches/fixtures/ota1_plain.sp \
-  $(wildcard ip/*.sp) layout/ota1.py | layout
+  $(wildcard ip/*.sp) layout/ota.py | layout
 	$(SIGNOFF) sim $(CONFIG) fdcm_compare --corner tt -j 1 --out $(FDCM_OUT)
 
 # TESTS

@@ -50,6 +50,10 @@ let density = inoise_spectrum^2
 * The input pair integrates onto dp and dn until they have fallen about one NMOS threshold,
 * taken as half the supply, where the cross-coupled NMOS pair starts to regenerate.
 save v(clk) v(xcmp.dp) v(xcmp.dn) v(vdd)
+* The noise copy is held at the first instant of evaluation, where its latch is metastable, and with the
+* drawn comparator's wiring that stalls the transient ("timestep too small" on xnoise.sn). It rests in
+* reset for the transient.
+alter vnclk dc=0
 tran 10p 125n
 let half = v(vdd)[0]/2
 let vdrain = (v(xcmp.dp) + v(xcmp.dn))/2

@@ -37,8 +37,4 @@ XMNGQBB mGQB q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMPGQBA qb sno vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPGQBB qb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-CW1 sp vss 1f $ wire estimate
-CW2 sn vss 1f $ wire estimate
-CW3 dp vss 1f $ wire estimate
-CW4 dn vss 1f $ wire estimate
 .ends comparator

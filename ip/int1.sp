@@ -77,10 +77,4 @@ XCGN t1p bgn cap_cmim w=1.83u l=1.83u
 XSGXN x2n bgn p1d p1db vdd vss sw_cg
 XSGCN vcmo bgn p2d p2db vdd vss sw_cg
 
-* WIRE LOADS
-* wire estimate: top plates 5 fF, bottom plates 2 % of their MIM (bottom plate to substrate)
-Cw3 t1p vss 5f
-Cw4 t1n vss 5f
-Cw5 b1p vss 20f
-Cw6 b1n vss 20f
 .ends int1

@@ -59,12 +59,4 @@ XPB outn outp ptail vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 
 * COMMON-MODE FEEDBACK
 XCM outp outn ctrl vcmo ibias p1 p1b p2 p2b vdd vss cmfb
-
-CW1 outp vss 3f $ wire estimate
-CW2 outn vss 3f $ wire estimate
-CW3 gate1 vss 2f $ wire estimate
-CW4 gate2 vss 2f $ wire estimate
-CW5 inp vss 2f $ wire estimate
-CW6 inn vss 2f $ wire estimate
-CW7 ctrl vss 2f $ wire estimate of the CMFB output
 .ends ota2
