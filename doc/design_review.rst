@@ -242,3 +242,71 @@ numbers before the fix.
      - The model generates OTA1's flicker as a 1/f sequence from its ``.noise`` fit, and its white part as
        sampled through the closed loop.
      - sndr_slow at every corner.
+
+Fourth round
+------------
+
+The built modulator and the plan for drawing the rest of it were reviewed once more. Five cases came worked
+in numbers. Drawing the network showed that one of them overstated its effect by a factor of two, which is
+the sixth row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - CI cannot hold 200 CPU-minutes once every leaf is extracted.
+     - 167 to 174 CPU-minutes before drawing. OTA1's extraction turned 39 instances into 212 fingers, and a
+       whole-modulator record grew from 8 to 13 CPU-minutes. The other cells add about 390 fingers.
+     - serious
+     - Every drawn cell is simulated from a netlist of our own with its parallel fingers merged and every
+       parasitic capacitor of Magic's netlist kept (``layout/merge.py``, signoff's ``extracted`` key).
+     - CI CPU time in the closing note; the CPU table of the design notes (one line a bench), and one record
+       on Magic's netlist against the merged one.
+   * - 26
+     - A bitstream mean over the first 64 cycles after wake-up fails for any loop.
+     - The loop sum gives mean(v) - u = -(x1[64] - x1[0])/(64 a1). From x1 = +1 FS to the mean at -0.25 FS the
+       error is 1.25/16 = 0.078 FS against 0.03.
+     - serious
+     - The recovery row counts the cycles until x1 and x2 stay within their normal peaks, then takes the mean
+       of the next 200 cycles.
+     - Not built yet: the power-down rows are listed in the pending list.
+   * - 27
+     - Slow-mode wake-up cannot meet 5 us.
+     - The SC CMFB leaves 0.8 of its error each cycle, so a control node leaked to a rail needs about 15 cycles
+       (7.6 us slow) after the bias's 1 to 2.5 us.
+     - moderate
+     - Wake-up is budgeted as the bias start-up plus 16 cycles: 5 us fast, 12 us slow, with the bench's
+       control nodes started at a rail.
+     - Not built yet: listed in the pending list with the power-down rows.
+   * - 28
+     - A three-level quantizer with the resonator holds a fixed point at v = 0.
+     - x1 = 0 and x2 = a1 u/g hold while x2 stays inside the 0.0625 FS thresholds, so inputs up to 0.0003 FS
+       read as zero.
+     - moderate
+     - That mode runs with g = 0 or is judged against the dead band first.
+     - No run: the three-level mode is not planned until the drawn modulator stands.
+   * - 29
+     - A shield against x2 guards the wrong net in int1.
+     - x2 changes only in p2, so its coupling onto t1 gives a difference term. Cg's bottom-plate nets switch
+       between x2 and VCMO every cycle and act as Cg themselves.
+     - minor
+     - Each bottom-plate route is about 9 um long in its own switch row, with the array and the grounded dummy
+       ring between it and the other side.
+     - coef_g on the extracted int1 at every corner; ``layout/coupling.py`` prints each bottom plate's
+       capacitance onto both t1 and both summing nodes; the planted layout fault cg_route_over_t1.
+   * - 30
+     - Finding 29 gave 1.3 fF from bgp onto t1p as a 25 % move of g. That holds only when both sides carry
+       the coupling.
+     - A coupling onto one side's t1 moves g by Cp/(2 Ci1): 3.06 fF from bgp onto t1p alone moved g from
+       0.00130 to 0.00108 on the extracted int1 at tt, still inside the window.
+     - minor
+     - The planted route fault draws the slip on both sides, as a mirrored drawing would (3.98 fF onto each
+       t1), and the fault fails coef_g at every corner.
+     - The fault cg_route_over_t1.
