@@ -88,10 +88,12 @@ while k < 13
 end
 
 * G
-* Least-squares slope of the x1 step against x2 over cycles 5 to 9, all with u = v = +1,
-* so the input, DAC and offset terms are common to every point
-let xg = state2[5,9]
-let yg = step1[5,9]
+* Least-squares slope of the x1 step against x2 over cycles 5 to 8, all with u = v = +1,
+* so the input, DAC and offset terms are common to every point. Cycle 9 is left out: VIN steps
+* in its p2, and the state of cycle 10 is read in p1, where the floating summing node carries the
+* new VIN through the Cs1 bottom plate's coupling (0.4 fF on the drawn int1 moved g by 6 %).
+let xg = state2[5,8]
+let yg = step1[5,8]
 let g = -(mean(xg*yg) - mean(xg)*mean(yg))/(mean(xg*xg) - mean(xg)^2)
 
 * B2
@@ -110,7 +112,7 @@ let dn1 = step1[12] + g*state2[12]
 let a1 = (up1 - dn1)/2
 
 let x2_high = xg[0]
-let x2_low = xg[4]
+let x2_low = xg[3]
 let x1_level = state1[7]
 echo "x2_high_fs = $&x2_high"
 echo "x2_low_fs = $&x2_low"

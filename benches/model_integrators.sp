@@ -115,10 +115,10 @@ while k < 13
 end
 
 * COEFFICIENTS
-* As in the coefficients deck: g from the x1 steps against x2 in cycles 5 to 9 (u = v), b2 from
+* As in the coefficients deck: g from the x1 steps against x2 in cycles 5 to 8 (u = v), b2 from
 * cycles 10 and 11, c2 from the x2 steps less b2 x1, a1 from cycles 10 to 12 less the resonator
-let xg = state2[5,9]
-let yg = step1[5,9]
+let xg = state2[5,8]
+let yg = step1[5,8]
 let g = -(mean(xg*yg) - mean(xg)*mean(yg))/(mean(xg*xg) - mean(xg)^2)
 let b2 = (step2[10] - step2[11])/(state1[10] - state1[11])
 let r2 = step2 - b2*state1

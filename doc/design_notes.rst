@@ -711,8 +711,8 @@ replaces the OTA1 noise and distortion budgets with figures from the circuit.
 OTA1 layout
 -----------
 
-OTA1 with its CMFB is the one drawn block (``make layout``: ``layout/ota1.py`` places the kit's PCells one at
-a time with klayout.db and wires them; ``doc/ota1_layout.png`` is its picture). The cell is 80.5 um wide and
+OTA1 with its CMFB was the first drawn block (``make layout``: ``layout/ota.py`` places the kit's PCells one
+at a time with klayout.db and wires them; ``doc/ota1_layout.png`` is its picture). The cell is 80.5 um wide and
 74 um high. From the bottom:
 
 - The n-channel area: the bleed devices (NB1, NB2, 116u/4u a side) in four rows of 15 + 14 fingers in the
@@ -750,6 +750,269 @@ must; the sign-off run applies the patch and checks that lu_b fails.
 
 The extracted OTA1 carries one device a finger (212 against 39 on the schematic), so every deck that holds it
 runs longer; the next section gives the CI time.
+
+Drawn cells
+-----------
+
+The switched-capacitor network is split into two leaf cells, ``int1`` (Cs1, Ci1, Cg and their switches, both
+sides) and ``int2`` (Cs2, Ci2, Cd2 and their switches), with no device changed. ``ip/scint.sp`` now only
+instantiates them and carries the wire estimates of the routes between the networks, the OTAs and the
+comparator, which the top cell will draw (sum1 and sum2 5 and 3 fF, x1 80 fF, x2 10 fF a side). The switch
+and unit-capacitor subcircuits moved with the cell that uses them, so the switch bench includes both files.
+
+.. list-table:: Ports of the network cells
+   :header-rows: 1
+
+   * - Port
+     - int1
+     - int2
+   * - Signal in
+     - vinp, vinn (bench input); x2p, x2n (into Cg)
+     - x1p, x1n (into Cs2)
+   * - References
+     - vrefp, vrefn, vcmi, vcmo
+     - vrefp, vrefn, vcmi, vcmo
+   * - To the OTA
+     - sum1p, sum1n (summing nodes); x1p, x1n (Ci1 output plates)
+     - sum2p, sum2n; x2p, x2n
+   * - Clocks
+     - p1, p2, p1d, p1db, p2d, p2db
+     - p1, p2, p1d, p1db, p2d, p2db
+   * - DAC
+     - dp, dpb, dn, dnb
+     - dp, dpb, dn, dnb
+   * - Supplies
+     - vdd, vss
+     - vdd, vss
+
+Before any drawing the split was checked at tt on the same layout of OTA1 (``signoff sim
+signoff/atrivo.toml coefficients --corner tt`` and ``main_fast``, before and after the split): a1 = 0.24772,
+g = 0.00130115, b2 = 0.490168 and c2 = 0.245177 in both, and the main_fast records are the same file to the
+byte (mean -0.5 FS, error 0.000367 FS, 0.7634 mW, Cs2 sample error 0.268 mV).
+
+Every drawn cell is placed by a short klayout.db script in ``layout/`` from the kit's PCells, with the
+primitives of ``layout/draw.py``, and has a configuration of kind analog that runs the kit's DRC with its main
+and extra rules, LVS, extraction, our LU.b script and one row on the cell alone. That row runs at tt only,
+because each cell's figures at every corner are judged in ``signoff/atrivo.toml`` on its extracted netlist.
+``make layout`` draws the cells and writes their merged netlists (see below).
+
+.. list-table:: Drawn cells (``signoff run signoff/CELL.toml``, extracted, tt)
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Row on the cell alone
+     - Schematic
+     - Extracted
+   * - ota1
+     - 80.5 x 74
+     - 5962
+     - 469
+     - ota1_settle (ns)
+     - not run
+     - 15.33
+   * - ota2
+     - 80.5 x 74
+     - 5962
+     - 246
+     - ota2_settle (ns)
+     - 15.74
+     - 14.04
+   * - int1
+     - 210.3 x 165.3
+     - 34770
+     - 704
+     - int1_a1 / int1_g
+     - 0.2477 / 0.001247
+     - 0.2466 / 0.001302
+   * - int2
+     - 148.2 x 80.8
+     - 11975
+     - 199
+     - int2_b2 / int2_c2
+     - 0.4901 / 0.2452
+     - 0.4890 / 0.2454
+   * - comparator
+     - 49.0 x 32.9
+     - 1612
+     - 113
+     - comparator decision (ns)
+     - 0.544
+     - 0.906
+
+The five cells cover 60,280 um2 (0.060 mm2). The clock generator, the bias and the DAC drivers are not drawn
+yet, and the top cell does not place the cells yet.
+
+int1
+~~~~
+
+``layout/int1.py`` places 28 units of 25.8 um at a 28 um pitch in a 7 x 4 array: each active row is dummy,
+Ci1, Ci1, Cs1, Ci1, Ci1, dummy, so each Cs1 sits at the centre of its four Ci1 units. The p row lies above the
+axis and the n row is its mirror below; a ring of dummy units tied to vss closes the array. A channel between
+each active row and its dummy row carries the x1 bar on Metal5 and the summing bus on TopMetal1, and t1, b1
+and sum leave on Metal4 under the dummy row to that side's switch row. The switch rows lie beyond the dummy
+rows. The upper one holds the p side's input, reference and top-plate switches and Cgn (on t1p), the lower
+one the n side's and Cgp (on t1n), so each Cg sits beside the top plate that it feeds with its two switches
+next to it.
+
+Each Cg bottom-plate route (bgp, bgn) is about 9 um long and stays in its own switch row, with the array and
+the grounded dummy ring between it and the other side. ``layout/coupling.py`` reads the extracted netlist
+(``signoff sim signoff/int1.toml coupling --corner tt``):
+
+.. list-table:: Capacitance of the Cg bottom plates, extracted int1 (fF)
+   :header-rows: 1
+
+   * - From
+     - t1p
+     - t1n
+     - sum1p
+     - sum1n
+   * - bgp
+     - 0
+     - 0.261
+     - 0
+     - 0.004
+   * - bgn
+     - 0.261
+     - 0
+     - 0.004
+     - 0
+
+So no bottom plate couples onto the other side's t1. The first drawing, with the schematic's 1.83 um Cg,
+read g = 0.001439 on the extracted int1 against 0.001301 on the schematic at tt, 10.6 % high. Two causes were
+found by removing groups of extracted capacitors one at a time (``signoff sim`` of the coefficients bench on
+edited copies of the merged netlist):
+
+- Each Cg bottom plate's 0.26 fF onto its own t1 acts as more Cg and is real: 4.6 % of g.
+- Each Cs1 bottom plate couples 0.40 fF onto its own summing node, mostly through its neighbouring Ci1 top
+  plates and the summing bus. In p1 the summing node floats while the bottom plate follows VIN, so x1 as read
+  in p1 carries a term of Cw VIN/Ci1 that reverses in p2 and never accumulates. The coefficients deck read the
+  state of cycle 10 after VIN steps in the p2 of cycle 9, and the last point of its g fit took that term as
+  6 % of g. Doubling the two capacitors moved the old fit as predicted and left a fit over cycles 5 to 8
+  unchanged.
+
+The coefficients deck and the model's integrator deck now fit g over cycles 5 to 8, and Cg is 1.79 um square
+(5.0 fF) so that with its 0.26 fF of route it gives the design value. The extracted int1 now reads
+g = 0.001302 at tt, 0.001319 at ss_cold and 0.001313 at ff_hot, and the schematic 0.001247 at tt (a1 0.24657
+against 0.24770). With the 10.6 % higher g the model had read 71.05 dB at ff_hot in fast mode against
+70.66 dB now, with the same dead band figure of 0.0002 FS, so the resonator's optimum lies above 0.0013 for
+the SNDR while the dead band does not resolve the difference.
+
+A coupling onto one side's t1 alone moves g by Cp/(2 Ci1), half of what the plan assumed: 3.06 fF from bgp
+onto t1p moved g only to 0.001075. The planted layout fault ``cg_route_over_t1`` therefore straps each bottom
+plate under the other side's t1 route, as a mirrored drawing would, which gives 3.98 fF onto each t1 and g of
+0.000462 (tt), 0.000554 (ss_cold), 0.000556 (ss_hot) and 0.000372 (ff_hot), each below the window.
+
+int2
+~~~~
+
+``layout/int2.py`` draws the p side once and places it again mirrored for the n side. Three rows of 12.8 um
+units sit in a Metal5 dummy frame tied to vss: Cs2 between its two Ci2 units, and Cd2 under its Cs2. The
+switches stand in one row below the capacitors, with a substrate ring round the cell and an n-well ring round
+the p-channel switches at the axis. Every inner net is the same on both sides (t2 11.7 fF, b2 17.4 fF, sum2
+18.5 fF, x2 17.1 fF and d2 14.9 fF). b2 and c2 move by -0.21 % and +0.10 %.
+
+OTA2
+~~~~
+
+``layout/ota.py`` draws both OTAs from one table of sizes and rows a cell (``klayout -zz -r layout/ota.py -rd
+cell=ota2``), so OTA2 has OTA1's floor plan: the input pair in one common-centroid row ABBAABBAABBA with
+dummies, the bleed rows in the order NB1 NB2 NB2 NB1, the mirror row dummy ND1 NM1 NM2 ND2 dummy, the CMFB
+mirrored, the feedforward MIMs on the axis and the ties in rings. OTA1's GDS from the new script equals the
+old one (klayout's LayoutDiff). OTA2's 10 um rppd does not fit over its mirrors, so the two resistors stand at
+x = +-13 um with Metal2 and Metal3 jumpers. The cross-coupled pair is one row dummy, XPA, XPB, dummy with a
+shared centre source next to its six-device tail, which is one six-finger PCell whose inner strips are left
+open, so it extracts as six devices in series.
+
+The drawing puts 21 fF on each output against the 3 fF estimate, 27.6 fF on ctrl and 13.3 and 14.3 fF on the
+two inputs. OTA2's own row holds it in its p2 network (Cs2, Cd2 with its bottom plate at VCMO, Ci2, the
+top-plate switch and 15 fF of comparator input) and reads settling of a 0.3 V differential step to 0.5 %, the
+largest x2 step in a cycle, against 25 ns: the 31.25 ns half period less about 3 ns lost at ss_cold leaves
+28 ns before the comparator fires.
+
+.. list-table:: OTA2 at tt, schematic (``--schematic``) against extracted
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - ota2_alone settling (ns)
+     - 15.74
+     - 14.04
+   * - ota2_boost, fast (dB)
+     - 8.78
+     - 8.62
+   * - Gain near idle / at 0.25 to 0.35 V, fast (dB)
+     - 49.91 / 41.13
+     - 49.63 / 41.01
+   * - ota2_pm, lowest loop (deg)
+     - 85.77
+     - 83.32
+   * - cm2_pm (deg)
+     - 86.06
+     - 85.52
+
+The extracted step overshoots by 1.27 mV about 18 ns after the edge against a 1.48 mV band, so a corner that
+pushed it past the band would move the figure to about 22 ns.
+
+Comparator
+~~~~~~~~~~
+
+``layout/comparator.py`` places the input pair as A B, tail, B A with dummies (one two-finger unit a side,
+each with its drains on its end strips, so dp and dn carry the same diffusion), and mirrors every other device
+about the pair's axis. Every terminal runs to Metal2 tracks in three bands, with inp and inn, dp and dn, sp and
+sn as mirrored neighbours, and the clock line at the cell's ends. The tracks make the wiring heavy (113 fF):
+sp and sn carry about 13.5 fF each against the 1 fF estimate, so the decision for 1 mV takes 0.906 ns at tt
+against 0.544 ns on the schematic, and 1.98 ns at ss_cold against the 5 ns budget. The nominal offset is
+-0.11 mV. Over 20 mismatch samples at tt the schematic gave a mean of 0.44 mV and a sigma of 7.59 mV, the
+extracted cell 2.69 mV and 6.61 mV.
+
+The comparator noise deck holds a second comparator at the first instant of evaluation for its ``.noise``
+analysis. With the drawn cell that copy stalled the deck's transient ("timestep too small" on its latch
+node), so it now rests in reset during the transient. The extracted cell integrates for 0.111 ns against
+0.068 ns and reads 383 uV rms against 486 uV at tt.
+
+Merged netlists
+~~~~~~~~~~~~~~~
+
+Magic writes one device a finger. ``layout/merge.py`` merges the fingers that share their model, gate, bulk,
+length and drain-source pair into one instance (w, ng, as, ad, ps and pd summed, with each finger's drain and
+source areas taken in the instance's orientation) and keeps every other element of Magic's netlist, every
+parasitic capacitor included. ``make layout`` runs it on the netlist that ``signoff extract`` writes with the
+configuration's own netlist switched off (``-D netlist=``), and each configuration names the result in its
+``extracted`` key, which signoff accepts only where it matches the schematic and holds at least half of
+Magic's capacitance. ``layout/lu_b.py`` counts ng, so it still compares the layout's gates with the netlist's.
+
+.. list-table:: Fingers merged
+   :header-rows: 1
+
+   * - Cell
+     - Magic's devices
+     - Merged instances
+   * - ota1
+     - 212
+     - 33
+   * - ota2
+     - 107
+     - 42
+   * - int1
+     - 64
+     - 20
+   * - int2
+     - 38
+     - 20
+   * - comparator
+     - 32
+     - 28
+
+One main_fast record at tt (``signoff sim ... main_fast --corner tt -j 1``), all five cells extracted, took
+720 CPU-seconds on Magic's netlists (a copy of the configuration without the ``extracted`` keys) and 340 on the
+merged ones (AMD EPYC). Power is 0.7785 against 0.7768 mW and the Cs2 sample error 0.178 against 0.125 mV.
+x1 agrees within 0.5 mV and x2 within 4.4 mV over the first 40 cycles. After that the two bitstreams part,
+as any small difference makes them do in this loop, and the means over the 200 measured cycles are -0.49 and
+-0.50 FS, one bit apart.
 
 CI time
 -------
@@ -1144,6 +1407,24 @@ the filled chip and are printed apart as density_markers. violations is the sum 
 the deck's other markers, the antenna nets and the unrouted nets. A missing report or an unreadable line
 stops the command with no figure.
 
+A CI run on a clean clone of an earlier commit failed only because synthesis never ended: yosys sat reading
+yosys-abc's output while yosys-abc waited on its input, both idle, for 13 minutes, and the three decimator
+flow rows then errored. 64 standalone repeats of the same synthesis step did not hang. It is the pipe
+deadlock of OpenROAD-flow-scripts issue "yosys-abc deadlocks on Ubuntu 24.04 (glibc 2.39) when invoked via
+pipe", and here its cause was found. yosys waits for ABC to echo the line "source <folder>/abc.script".
+With TERM unset, as in CI, ABC's line editor wraps an echo longer than 80 columns, and yosys never sees the
+line. The synthesis step hung every time with TERM unset and the CI clone's run folder as its temporary
+folder (an 87-character script path), and never with TERM set or with a short folder. The first CI run of
+this change hung in all three attempts of the watchdog below for that reason.
+
+``flow/decim_flow.sh`` therefore gives the synthesis step a short temporary folder of its own in /tmp
+(``mktemp -d /tmp/decim.XXXXXX``, a 60-column echo), removed on exit. It also runs the step in a process
+group of its own and polls the CPU time of that group every 5 s. A group that has used no CPU for 24 polls
+(2 minutes) is taken as hung, stopped and run again from a clean folder, three times at most, and a third
+hang fails the bench. The number of attempts is printed as synth_attempts. A slow machine does not trip the
+watchdog, since a working synthesis always uses CPU. With TERM unset and a run folder of 85 characters the
+bench ran with synth_attempts = 1 and the same slacks as before (23.083 and 0.1207 ns).
+
 Timing the routed netlist at one corner at a time in OpenSTA (its own SDC and SPEF) gave the same slacks at
 the slow corner and 23.091 / 0.126 ns at the fast corner, within 10 ps of the flow's figures with both corners loaded.
 
@@ -1308,3 +1589,43 @@ Design failures
   much as its margin. The record is now 2^18 points.
 - ``make sndr`` first stopped when ``signoff sim`` reported the missed dead band row. The sweep now runs
   whenever the bench has left its parameters.
+- Gate contacts on 0.13 um fingers broke Cnt.g and M1.d in int1, int2 and the comparator: the 0.16 um contact
+  is wider than the finger, and the gate bar ended at the outer fingers. The scripts widen the poly bar 0.1 um
+  past the end fingers for L under 0.16 um and enlarge the Metal1 pad.
+- In int1 the Cg PCell's 1.26 um TopMetal1, merged with a 1.64 um strap, left a narrow part (TM1.a), and the
+  summing port's pad overhung the end of its bus. The strap now covers the PCell's TopMetal1 inside the MIM,
+  and the pad sits inside the bus.
+- int2's n-well first came out as a net of its own in LVS: the vdd label sat on the axis where the ring's
+  Metal1 stopped 0.2 um short on each half. A Metal1 bridge over the joined ring side fixed it.
+- OTA2's single-finger XPA and XPB left a Metal1 piece under the minimum area (M1.d), and its one-finger nbias
+  diode a 0.08 um stub (M1.a). The via pad was widened to 0.5 um, and the link from the gate bar covers the
+  drain strip's full width.
+- OTA2's 10 um rppd (11.2 um tall with its EXTBlock) did not fit over its mirrors within the EXTBlock-to-pSD
+  spacing. The resistors stand at x = +-13 um with Metal2 and Metal3 jumpers, and the third ladder rail is
+  1 um lower than OTA1's.
+- ota2_alone first read 19.1 ns for a 0.237 V step, because the Cs2 top plates floated at the operating
+  point, which then converged only by the transient fallback. Holding them at VCMI through 1 GOhm, as in p1,
+  gave the 0.296 V step and 14.04 ns.
+- An early comparator layout read -16 mV of offset and took 125 ns at -1 mV. The clock line ran near the axis
+  beside the inner dn strips only (1.44 fF dn to clk against none on dp). The clock line moved to the cell's
+  ends, and the nominal offset is now -0.11 mV.
+- The comparator's Metal2 and Metal3 tracks first broke M2.b and M3.b where two lines of one net ran 0.05 um
+  apart, and some computed via positions fell off the 5 nm grid. Same-net lines are now checked for overlap
+  as well, and positions are rounded to 0.01 um.
+- ``klayout -zz -r`` ends with status 0 after ``sys.exit("text")``, so a script that refused its input looked
+  like a success. The drawing scripts print the reason and exit with 1.
+- The comparator noise deck stalled on the drawn comparator (see the comparator section): its noise copy now
+  rests in reset during the transient.
+- The first route fault coupled 3.06 fF from one bottom plate onto the other side's t1 and moved g only to
+  0.001075, inside the window, because a one-sided coupling moves g by Cp/(2 Ci1). The planted fault draws the
+  slip on both sides.
+- The decimator's synthesis hung in CI whenever TERM was unset and its temporary folder had a long path,
+  because yosys-abc's wrapped echo of its script line never reached yosys (Flow section). The synthesis step
+  takes a short temporary folder in /tmp, under a watchdog that repeats a hung step twice.
+- With OTA1 simulated from its merged extracted netlist, the planted fault ``cff_same_side``, which patched
+  only the schematic, left the netlist that signoff compares with the schematic unmatched, and pm_fast gave
+  no value instead of failing. The fault now patches OTA1's schematic and its drawing together, and pm_fast
+  reads -16.3 deg at tt with it.
+- The first drawn int1 read g 10.6 % high (int1 section): 4.6 % from each Cg bottom plate's route onto its
+  own t1, which Cg now allows for, and 6 % from a reading error of the coefficients deck, whose g fit took in
+  a cycle where VIN steps.

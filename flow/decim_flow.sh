@@ -17,8 +17,8 @@ for tool in openroad yosys klayout python3; do
 done
 
 # FLOW
-# Everything the flow writes, temporary files too, stays under the run folder, and an earlier run there is
-# cleared so that make reuses nothing.
+# Everything the flow writes, temporary files after synthesis too, stays under the run folder, and an
+# earlier run there is cleared so that make reuses nothing.
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 cd "$run"
@@ -44,17 +44,22 @@ PY
 }
 
 # SYNTHESIS
-# yosys and yosys-abc can deadlock on the pipe between them, both idle, and the step then never ends
-# (OpenROAD-flow-scripts issue "yosys-abc deadlocks on Ubuntu 24.04 (glibc 2.39) when invoked via pipe").
-# The step runs in a process group of its own. A group that has used no CPU for IDLE_POLLS polls of 5 s is
-# taken as hung, stopped, and run again from a clean folder, three times at most.
+# yosys drives yosys-abc through a pipe and waits for ABC to echo its "source <folder>/abc.script" line.
+# With TERM unset, as in CI, ABC's line editor wraps an echo longer than 80 columns, the echo never
+# arrives, and both programs wait on each other with no CPU used (OpenROAD-flow-scripts issue "yosys-abc
+# deadlocks on Ubuntu 24.04 (glibc 2.39) when invoked via pipe"). ABC's temporary folder is therefore a
+# short one in /tmp. The step also runs in a process group of its own, and a group that has used no CPU
+# for IDLE_POLLS polls of 5 s is taken as hung, stopped, and run again from a clean folder, three times at
+# most.
+abc_tmp=$(mktemp -d /tmp/decim.XXXXXX)
+trap 'rm -rf "$abc_tmp"' EXIT
 IDLE_POLLS=24
 attempts=0
 while :; do
   attempts=$((attempts + 1))
-  rm -rf logs objects reports results tmp
+  rm -rf logs objects reports results tmp "${abc_tmp:?}"/*
   mkdir tmp
-  TMPDIR=$run/tmp setsid "${flow[@]}" synth >synth.log 2>&1 &
+  TMPDIR=$abc_tmp setsid "${flow[@]}" synth >synth.log 2>&1 < /dev/null &
   group=$!
   last=-1
   idle=0

@@ -69,11 +69,12 @@ XCI1N4 sum1n x1n cunit1
 
 * RESONATOR
 * Cg samples x2p and shares Cs1n's top plate, so its charge lands on sum1n: x1 loses g x2.
-* 1.83u square: 5.2 fF, g = 5.2 fF / 4.0 pF = 0.0013, below the SQNR optimum to narrow the dead band
-XCGP t1n bgp cap_cmim w=1.83u l=1.83u
+* 1.79u square: 5.0 fF, and its bottom-plate route adds 0.26 fF onto its own t1 in the layout, so
+* g = 5.2 fF / 4.0 pF = 0.0013, below the SQNR optimum to narrow the dead band
+XCGP t1n bgp cap_cmim w=1.79u l=1.79u
 XSGXP x2p bgp p1d p1db vdd vss sw_cg
 XSGCP vcmo bgp p2d p2db vdd vss sw_cg
-XCGN t1p bgn cap_cmim w=1.83u l=1.83u
+XCGN t1p bgn cap_cmim w=1.79u l=1.79u
 XSGXN x2n bgn p1d p1db vdd vss sw_cg
 XSGCN vcmo bgn p2d p2db vdd vss sw_cg
 

@@ -194,9 +194,9 @@ def block(s, nets):
     # RESONATOR CAPACITOR
     # Cg's top plate reaches the t1 bus by TopMetal1, its bottom plate the switches by a short
     # Metal5 tab and the Metal3 bus at V_HI; the array and its vss dummies lie towards the other side.
-    mim(1.83, 13.5, Y(68.0) if s > 0 else Y(68.0 + 1.83))
+    mim(1.79, 13.54, Y(68.02) if s > 0 else Y(68.02 + 1.79))
     stack(11.9, Y(68.915), "Metal2", "TopMetal1")
-    box("TopMetal1", 11.08, Y(68.095), 15.045, Y(69.735))
+    box("TopMetal1", 11.08, Y(68.095), 15.08, Y(69.735))
     box("Metal5", 15.93, Y(69.6), 16.6, Y(70.2))
     stack(16.4, Y(V_HI), "Metal3", "Metal5")
     cgc_n = device(s, "nmos", 0.5, 0.3, 1, 17.0, "p2d")
