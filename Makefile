@@ -50,16 +50,19 @@ fdcm: layout
 # LAYOUT AND EXTRACTION
 # Each drawn cell: its GDS and picture, then Magic's netlist (signoff extract, with the configuration's
 # own netlist switched off) and the netlist with merged fingers that every bench simulates.
+# The kit's PCell library writes its preprocessed sources under a fixed name in the temporary folder and
+# removes them, so two drawings at once (faults build in parallel copies) must not share that folder.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := ota1 ota2 int1 int2 comparator
+DRAW = folder=$$(mktemp -d) && env TMPDIR=$$folder "$$(echo $* | tr a-z A-Z)_PNG=doc/$*_layout.png" $(KLAYOUT)
 
 layout: $(DRAWN:%=build/merged/%.spice)
 
 build/layout/ota1.gds build/layout/ota2.gds: build/layout/%.gds: layout/ota.py layout/draw.py
-	env "$$(echo $* | tr a-z A-Z)_PNG=doc/$*_layout.png" $(KLAYOUT) -r layout/ota.py -rd cell=$*
+	$(DRAW) -r layout/ota.py -rd cell=$*; status=$$?; rm -rf $$folder; exit $$status
 
 build/layout/int1.gds build/layout/int2.gds build/layout/comparator.gds: build/layout/%.gds: layout/%.py layout/draw.py
-	env "$$(echo $* | tr a-z A-Z)_PNG=doc/$*_layout.png" $(KLAYOUT) -r layout/$*.py
+	$(DRAW) -r layout/$*.py; status=$$?; rm -rf $$folder; exit $$status
 
 build/merged/ota1.spice build/merged/ota2.spice: ip/cmfb.sp
 build/merged/%.spice: build/layout/%.gds ip/%.sp signoff/%.toml layout/merge.py

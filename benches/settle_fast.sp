@@ -56,6 +56,9 @@ Rc2 xota2.ctrl c2 1G
 .control
 set num_threads=1
 save v(clk) v(vsup) v(x1p) v(x1n) v(sum1p) v(sum1n)
+* The plain operating point search failed at ss_cold on the drawn cells, so ngspice finds it by a
+* transient with the supplies ramped, as in the main decks.
+optran 0 0 0 2n 6u 2u
 * A 100 ps step bound reads the settling time within 0.01 ns of a 20 ps one (tt 16.237 against
 * 16.226 ns, ss_cold 21.453 against 21.450 ns, extracted OTA1) at half the CPU time.
 tran 100p 787.5n

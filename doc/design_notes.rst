@@ -1629,3 +1629,9 @@ Design failures
 - The first drawn int1 read g 10.6 % high (int1 section): 4.6 % from each Cg bottom plate's route onto its
   own t1, which Cg now allows for, and 6 % from a reading error of the coefficients deck, whose g fit took in
   a cycle where VIN steps.
+- Two faults of the drawn network failed in their build when CI planted them side by side: the kit's PCell
+  library writes its preprocessed sources under fixed names in the temporary folder and removes them, so one
+  drawing removed another's file. Each drawing in ``make layout`` now gets a temporary folder of its own.
+- settle_fast found no operating point at ss_cold once Cg was resized (gmin and source stepping failed, and
+  a .nodeset on OTA1 did not help). The deck now finds it by a transient with the supplies ramped (optran),
+  as the main decks do, at the same CPU time.
