@@ -50,14 +50,15 @@ echo "pref_mw = $&pref_mw"
 
 * Cs2 sample error: differential bottom-plate voltage minus x1 as the top plate opens (p1 falls), every
 * tenth measured cycle. The common-mode part is top-plate charge injection, which the differential path rejects.
+* It is read where p1 starts to fall (95 % of the supply). A time passed through $& keeps six digits, so
+* "0.1 ns before the p1 midpoint" snapped to a 0.1 ns grid after 10 us and sometimes fell inside the edge,
+* where the top-plate switch's kick reads as up to 0.9 mV at ss_hot.
 let e2 = v(xdut.xsc.xint2.b2p) - v(xdut.xsc.xint2.b2n) - x1
-let half = v(vsup)[0]/2
+let edge = 0.95*v(vsup)[0]
 let worst = 0
 let cycle = 30
 while cycle <= 220
-  meas tran topen when v(xdut.p1)=$&half fall=$&cycle
-  let before = topen - 0.1n
-  meas tran sample find e2 at=$&before
+  meas tran sample find e2 when v(xdut.p1)=$&edge fall=$&cycle
   if abs(sample) > worst
     let worst = abs(sample)
   end
