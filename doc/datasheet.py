@@ -586,7 +586,7 @@ def write_datasheet(out, setup, sweeps, fdcm, area, images, gaps):
         gaps.append(f"fdcm_compare printed no value for {', '.join('_'.join(key) for key in missing)}{trouble}")
     lines += figure(images["fdcm"], out, "FDCM against plain mirrors", caption)
     lines += figure(images["layout"], out, "OTA1 layout",
-                    f"OTA1 with its CMFB as drawn by {literal('layout/ota1.py')} ({literal('make layout')}), "
+                    f"OTA1 with its CMFB as drawn by {literal('layout/ota.py')} ({literal('make layout')}), "
                     f"{area['width']:.2f} x {area['height']:.2f} um.")
 
     # OFFSETS

@@ -812,7 +812,7 @@ because each cell's figures at every corner are judged in ``signoff/atrivo.toml`
      - 469
      - ota1_settle (ns)
      - not run
-     - 15.33
+     - 10.55
    * - ota2
      - 80.5 x 74
      - 5962
@@ -902,8 +902,8 @@ the SNDR while the dead band does not resolve the difference.
 
 A coupling onto one side's t1 alone moves g by Cp/(2 Ci1), half of what the plan assumed: 3.06 fF from bgp
 onto t1p moved g only to 0.001075. The planted layout fault ``cg_route_over_t1`` therefore straps each bottom
-plate under the other side's t1 route, as a mirrored drawing would, which gives 3.98 fF onto each t1 and g of
-0.000462 (tt), 0.000554 (ss_cold), 0.000556 (ss_hot) and 0.000372 (ff_hot), each below the window.
+plate under the other side's t1 route, as a mirrored drawing would, which gives 3.98 fF onto each t1. In the
+CI run of 9603ccf it read g from 0.00023 (ff_hot) to 0.00043, below the window at every corner.
 
 int2
 ~~~~
@@ -1007,12 +1007,152 @@ Magic's capacitance. ``layout/lu_b.py`` counts ng, so it still compares the layo
      - 32
      - 28
 
+OTA1's own row reads settling in 10.55 ns at tt on the merged netlist against 14.07 ns on Magic's in the run
+before. The step overshoots about 14 to 18 ns after the edge by close to the 0.5 % band, so the figure jumps
+by a few nanoseconds where the overshoot moves across the band's edge by a fraction of a millivolt; the
+other corners read 13.93 (ss_cold), 15.65 (ss_hot) and 13.62 ns (ff_hot).
+
 One main_fast record at tt (``signoff sim ... main_fast --corner tt -j 1``), all five cells extracted, took
 720 CPU-seconds on Magic's netlists (a copy of the configuration without the ``extracted`` keys) and 340 on the
 merged ones (AMD EPYC). Power is 0.7785 against 0.7768 mW and the Cs2 sample error 0.178 against 0.125 mV.
 x1 agrees within 0.5 mV and x2 within 4.4 mV over the first 40 cycles. After that the two bitstreams part,
 as any small difference makes them do in this loop, and the means over the 200 measured cycles are -0.49 and
 -0.50 FS, one bit apart.
+
+Rows on the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of ``signoff/atrivo.toml`` now runs with OTA1, OTA2, int1, int2 and the comparator extracted (merged
+netlists) and the clock generator, the bias and the DAC drivers on their schematics. The table puts each row's
+worst corner beside the same row before drawing, in the CI run of the commit before this work (a9b1d41), where
+only OTA1 was extracted and the network, OTA2 and the comparator were schematics with estimated wire loads.
+The drawn column is the CI run of 9603ccf (``.ci/run`` in a fresh clone, empty HOME).
+
+.. list-table:: Worst corner of each row, before drawing against drawn
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before drawing
+     - Drawn cells extracted
+   * - sndr_fast (dB)
+     - >= 70
+     - 70.65 (ff_hot)
+     - 70.66 (ff_hot)
+   * - sndr_slow (dB)
+     - >= 70
+     - 70.88 (ss_hot)
+     - 71.08 (ss_hot)
+   * - sfdr_fast, stretch (dB)
+     - >= 80
+     - 84.28
+     - 83.54 (ff_hot)
+   * - pm_fast (deg)
+     - >= 60
+     - 84.1 (ff_hot)
+     - 84.75 (ff_hot)
+   * - pm_slow (deg)
+     - >= 60
+     - 80.7 (ff_hot)
+     - 81.59 (ff_hot)
+   * - settle_fast (ns)
+     - <= 25
+     - 21.45 (ss_cold)
+     - 22.08 (ss_cold)
+   * - ota1_gain (dB)
+     - >= 35
+     - 41.2 (ss_hot)
+     - 40.39 (ss_hot)
+   * - power_fast / power_slow (mW)
+     - <= 1.6 / 0.5
+     - 0.763 / 0.207 (tt)
+     - 0.777 / 0.209 (tt)
+   * - main_fast / main_slow mean error (FS)
+     - <= 0.03
+     - 0.00040 / 0.000031
+     - 0.00041 / 0.000031
+   * - agree (FS)
+     - <= 0.03
+     - 0.0000 (tt)
+     - 0.0000 (tt)
+   * - ota2_pm / cm1_pm / cm2_pm (deg)
+     - >= 45
+     - 84.7 / 82.7 / 84.8
+     - 82.40 / 82.39 / 84.32
+   * - bias_start (us)
+     - <= 20
+     - 2.53 (ss_cold)
+     - 2.53 (ss_cold)
+   * - ota1_offset, mean -/+ 3 sigma (mV)
+     - +-15
+     - -2.13 / +1.66
+     - -2.44 / +2.70
+   * - coef_a1
+     - 0.24 to 0.26
+     - 0.2472 to 0.2481
+     - 0.2460 to 0.2471
+   * - coef_g
+     - 0.000975 to 0.001625
+     - 0.001300 to 0.001322
+     - 0.001302 to 0.001319
+   * - coef_b2 / coef_c2
+     - 0.47 to 0.53 / 0.235 to 0.265
+     - 0.4897 to 0.4921 / 0.2446 to 0.2455
+     - 0.4891 to 0.4912 / 0.2449 to 0.2459
+   * - ota2_boost (dB)
+     - <= 12
+     - 9.23
+     - 9.02 (ff_hot)
+   * - p2_rc_refp / p2_rc_refn (ns)
+     - <= 1
+     - 0.50 / 0.55
+     - 0.50 / 0.55 (ss_cold, schematic switches)
+   * - vin_ron_spread (kOhm)
+     - <= 0.8
+     - 0.64
+     - 0.64 (ss_cold, schematic switch)
+   * - cs2_sample (mV)
+     - <= 1
+     - 0.268
+     - 0.156 (tt)
+   * - cmp_decision (ns)
+     - <= 5
+     - 1.20 (ss_cold)
+     - 1.98 (ss_cold)
+   * - cmp_offset, mean -/+ 3 sigma (mV)
+     - +-50
+     - -21.4 / +22.3
+     - -17.1 / +22.5
+   * - cmp_noise (uV rms, estimate)
+     - <= 1000
+     - 560
+     - 465 (ff_hot)
+   * - clk_nonoverlap / clk_lost (ns)
+     - >= 0.3 / <= 3
+     - 0.50 / 1.05
+     - 0.50 / 1.05 (schematic clock generator)
+   * - deadband_fast / deadband_slow (FS, not met)
+     - <= 0.0001
+     - 0.0002 / 0.0002
+     - 0.0002 / 0.0002 (tt)
+   * - x1_swing (FS)
+     - <= 1
+     - 0.67
+     - 0.68 (tt)
+
+Every row that was met before is still met. The drawing costs most in the comparator's decision time (its
+track wiring) and in OTA2's loop margin, and the settling at ss_cold lost 0.6 ns. The switch rows and the
+clock rows run benches of cells that are still schematics (the switch bench holds the switch subcircuits
+alone), so they do not move.
+
+A first CI run of the drawn cells read cs2_sample at 0.943 mV at ss_hot against 0.268 mV before. Runs of
+main_fast at ss_hot with each cell in turn on its schematic traced it to the bench, not to the sampling: int1's
+drawn p1 line carries about 64 fF (29 fF to p2 and 20 fF to p2d beside it), which delays p1 by 25 ps and
+slows its edge by 20 ps. The deck read e2 0.1 ns before the p1 midpoint through a time printed with six
+digits, which after 10 us snapped to a 0.1 ns grid, and in three cycles the point fell inside the edge,
+where the top-plate switch's kick differs between the two transmission gates. Read 0.3 ns before the edge in
+every one of the 191 cycles, the error was at most 59 uV. The deck now reads e2 where p1 starts to fall (95 %
+of the supply) by a crossing, with no printed time.
 
 CI time
 -------
@@ -1073,6 +1213,112 @@ OTA1's extraction included) it took 23.5 CPU-minutes in 7 minutes 20 seconds, th
 with the block decks. The longest single process is main_fast at ff_hot, about 10 minutes. On a
 2-core machine 174 to 182 CPU-minutes would take about 87 to 91 minutes of wall time with both cores busy
 (an estimate; CI was not run on 2 cores).
+
+With OTA1, OTA2, int1, int2 and the comparator drawn and simulated from their merged netlists, the CI run of
+9603ccf (``.ci/run`` in a fresh clone with an empty HOME and TERM unset, 8 cores, AMD EPYC) took 19 minutes
+48 seconds of wall time and 121.9 CPU-minutes (7239 s user and 72 s system), with make test's part at 1186 s.
+That is 45 and 52 CPU-minutes less than the last two runs before drawing (166.8 and 174 CPU-minutes),
+although four analog configurations and two faults were added. The table gives each bench's CPU time in that run, summed over its corners, from the
+processes' own counters sampled every 2 s (processes shorter than that, such as the DRC, LVS and extraction
+runs and the Verilator builds, are left out: the table adds up to 112 of the 122 CPU-minutes).
+
+.. list-table:: CPU time a bench, CI run of 9603ccf (AMD EPYC)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-s
+   * - main_fast
+     - 4 corners
+     - 1530
+   * - stability
+     - 4 corners
+     - 951
+   * - agree
+     - tt (three records and the model)
+     - 927
+   * - sndr_slow
+     - 4 corners
+     - 435
+   * - sndr_fast
+     - 4 corners
+     - 413
+   * - ota1_gain
+     - 4 corners
+     - 379
+   * - main_slow
+     - tt
+     - 370
+   * - coefficients
+     - 4 corners
+     - 170
+   * - fault cg_route_over_t1 (coefficients)
+     - 4 corners
+     - 168
+   * - fault cg_swapped (coefficients)
+     - 4 corners
+     - 162
+   * - settle_fast
+     - 4 corners
+     - 146
+   * - comparator
+     - 4 corners
+     - 139
+   * - comparator_offset
+     - 20 samples at tt
+     - 121
+   * - decim_flow
+     - once
+     - 120
+   * - fault ci1_two_units (sndr_fast)
+     - tt
+     - 109
+   * - ota2_gain
+     - 4 corners
+     - 103
+   * - clockgen
+     - 4 corners
+     - 74
+   * - fault bias_no_startup (bias_start)
+     - 4 corners
+     - 65
+   * - bias_start
+     - 4 corners
+     - 61
+   * - int1 coefficients (``signoff/int1.toml``)
+     - tt
+     - 41
+   * - int2 coefficients (``signoff/int2.toml``)
+     - tt
+     - 38
+   * - comparator_noise
+     - 4 corners
+     - 37
+   * - comparator (``signoff/comparator.toml``)
+     - tt
+     - 33
+   * - ota1_offset
+     - 20 samples at tt
+     - 28
+   * - fault cff_same_side (pm_fast)
+     - 4 corners
+     - 23
+   * - pm_fast, pm_slow
+     - 4 corners each
+     - 19, 19
+   * - ota1_alone (``signoff/ota1.toml``)
+     - 4 corners
+     - 14
+   * - decim_bench and its fault
+     - once each
+     - 10, 10
+   * - ota2_alone (``signoff/ota2.toml``)
+     - tt
+     - 4
+
+The longest bench is main_fast (about 6 CPU-minutes a corner), and the longest single run is agree at tt
+(15.5 CPU-minutes, three records side by side). On a 2-core machine 122 CPU-minutes would take about 61
+minutes of wall time with both cores busy (an estimate; CI was not run on 2 cores).
 
 Real-number model
 -----------------

@@ -47,7 +47,7 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    states(argv[1], 62.5e-9, "Whole modulator on transistors, fast mode, tt, DC -0.5 FS (extracted OTA1, main_fast)",
+    states(argv[1], 62.5e-9, "Whole modulator on transistors, fast mode, tt, DC -0.5 FS (drawn cells extracted, main_fast)",
            "main_fast_tt.png")
     return 0
 

@@ -43,75 +43,88 @@ decimator by 16 turns the bitstream into 13-bit words.
 
 ## Key parameters
 
-Every figure below comes from the CI run of 2026-12-25 on commit a9b1d41 (`.ci/run` in a fresh clone;
-`signoff run signoff/atrivo.toml` and `signoff run signoff/ota1.toml`, per-corner values in
-`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The run before it, on f53bb8f,
-gave the same value in every row. The view column says what was
-simulated: "extracted" is OTA1 with its CMFB from the drawn layout (Magic extraction) with every other block
-on its schematic (SG13G2 devices with junction areas and estimated wire loads); "schematic" holds no drawn
-block. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ is tt.
+Every figure below comes from the CI run of 2026-12-25 on commit 9603ccf (`.ci/run` in a fresh clone with an
+empty HOME; `signoff run` on each configuration in `signoff/`, per-corner values in
+`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The view column says what was
+simulated. "drawn" means that OTA1, OTA2, int1, int2 and the comparator are simulated from their extracted
+netlists (Magic's extraction with the parallel fingers merged, every parasitic capacitor kept) while the
+clock generator, the bias and the DAC drivers are schematics (SG13G2 devices with junction areas and
+estimated wire loads), with the routes between cells as wire estimates. "schematic" means that the bench
+holds no drawn cell. Min and max are over the four corners tt, ss_cold, ss_hot and ff_hot; typ is tt.
 
 | Parameter | Limit | Min | Typ | Max | Unit | View | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, fast mode, -6 dBFS tone at 36.4 kHz | >= 70 | 70.65 | 70.92 | 71.52 | dB | model (extracted OTA1) | sndr_fast |
-| SNDR, slow mode, -6 dBFS tone at 4.6 kHz | >= 70 | 70.88 | 71.26 | 71.99 | dB | model (extracted OTA1) | sndr_slow |
-| SFDR, fast mode (stretch) | >= 80 | 84.28 | 84.84 | 88.00 | dB | model (extracted OTA1) | sndr_fast |
-| Model against transistors, largest bitstream mean difference at DC 0, +0.3, -0.5 FS | <= 0.03 | | 0.0000 | | FS | model and extracted | agree, tt only |
-| Peak SNDR / dynamic range / overload level, fast | | | 71.50 at -4 dBFS / 76.9 / -1.8 dBFS | | dB | model (extracted OTA1) | `make sndr`, tt (design notes) |
-| Peak SNDR / dynamic range / overload level, slow | | | 71.57 at -4 dBFS / 77.0 / -1.8 dBFS | | dB | model (extracted OTA1) | `make sndr`, tt (design notes) |
-| Schreier figure of merit with the peak SNDR, fast / slow | | | 153.6 / 150.3 | | dB | model and extracted (power) | `make datasheet` |
-| OTA1 phase margin, fast (lowest OTA1 loop) | >= 60 | 84.1 | 86.1 | 91.6 | deg | extracted | pm_fast |
-| OTA1 phase margin, slow | >= 60 | 80.7 | 82.3 | 86.5 | deg | extracted | pm_slow |
-| Settling, 0.3 V step to 0.5 %, fast | <= 25 | 12.38 | 16.24 | 21.45 | ns | extracted | settle_fast |
-| OTA1 DC gain over +-0.5 V | >= 35 | 41.2 | 43.1 | 43.3 | dB | extracted | ota1_gain |
-| OTA1 alone, settling to 0.5 %, fast | <= 25 | 13.58 | 14.07 | 15.33 | ns | extracted | ota1_alone (`signoff/ota1.toml`) |
-| Power, fast mode | <= 1.6 | | 0.763 | | mW | extracted | main_fast, tt only |
-| Power, slow mode | <= 0.5 | | 0.207 | | mW | extracted | main_slow, tt only |
-| Bitstream mean error, fast, DC -0.5 FS | <= 0.03 | 0.00033 | 0.00037 | 0.00040 | FS | extracted | main_fast |
-| Bitstream mean error, slow, DC +0.3 FS | <= 0.03 | | 0.000031 | | FS | extracted | main_slow, tt only |
-| OTA2 phase margin, lowest loop, both modes | >= 45 | 84.7 | 85.5 | 88.7 | deg | extracted | stability |
-| OTA1 common-mode loop phase margin | >= 45 | 82.7 | 87.0 | 88.2 | deg | extracted | stability |
-| OTA2 common-mode loop phase margin | >= 45 | 84.8 | 86.1 | 87.0 | deg | extracted | stability |
-| OTA2 boost near zero output, worse mode | <= 12 | 6.65 | 8.78 | 9.23 | dB | schematic | ota2_gain |
+| SNDR, fast mode, -6 dBFS tone at 36.4 kHz | >= 70 | 70.66 | 71.05 | 71.54 | dB | model (drawn) | sndr_fast |
+| SNDR, slow mode, -6 dBFS tone at 4.6 kHz | >= 70 | 71.08 | 71.24 | 71.73 | dB | model (drawn) | sndr_slow |
+| SFDR, fast mode (stretch) | >= 80 | 83.54 | 86.12 | 86.50 | dB | model (drawn) | sndr_fast |
+| Model against transistors, largest bitstream mean difference at DC 0, +0.3, -0.5 FS | <= 0.03 | | 0.0000 | | FS | model and drawn | agree, tt only |
+| Peak SNDR / dynamic range / overload level, fast | | | 71.50 at -4 dBFS / 76.9 / -1.8 dBFS | | dB | model (extracted OTA1 only) | `make sndr`, tt, before drawing (design notes) |
+| Peak SNDR / dynamic range / overload level, slow | | | 71.57 at -4 dBFS / 77.0 / -1.8 dBFS | | dB | model (extracted OTA1 only) | `make sndr`, tt, before drawing (design notes) |
+| OTA1 phase margin, fast (lowest OTA1 loop) | >= 60 | 84.75 | 86.81 | 92.44 | deg | drawn | pm_fast |
+| OTA1 phase margin, slow | >= 60 | 81.59 | 83.21 | 87.32 | deg | drawn | pm_slow |
+| Settling, 0.3 V step to 0.5 %, fast | <= 25 | 12.44 | 12.89 | 22.08 | ns | drawn | settle_fast |
+| OTA1 DC gain over +-0.5 V | >= 35 | 40.39 | 42.56 | 43.74 | dB | drawn | ota1_gain |
+| Power, fast mode | <= 1.6 | | 0.777 | | mW | drawn | main_fast, tt only |
+| Power, slow mode | <= 0.5 | | 0.209 | | mW | drawn | main_slow, tt only |
+| Bitstream mean error, fast, DC -0.5 FS | <= 0.03 | 0.00033 | 0.00037 | 0.00041 | FS | drawn | main_fast |
+| Bitstream mean error, slow, DC +0.3 FS | <= 0.03 | | 0.000031 | | FS | drawn | main_slow, tt only |
+| OTA2 phase margin, lowest loop, both modes | >= 45 | 82.40 | 83.30 | 86.41 | deg | drawn | stability |
+| OTA1 common-mode loop phase margin | >= 45 | 82.39 | 86.93 | 88.14 | deg | drawn | stability |
+| OTA2 common-mode loop phase margin | >= 45 | 84.32 | 85.58 | 86.48 | deg | drawn | stability |
+| OTA2 boost near zero output, worse mode | <= 12 | 6.53 | 8.62 | 9.02 | dB | drawn (OTA2) | ota2_gain |
 | Bias start-up, worst of six cases | <= 20 | 1.03 | 1.52 | 2.53 | us | schematic | bias_start |
-| OTA1 offset, mean -/+ three sigma of 20 mismatch samples | +-15 | -2.13 | | +1.66 | mV | extracted | ota1_offset, tt |
-| Comparator offset, mean -/+ three sigma of 20 samples, untrimmed | +-50 | -21.4 | | +22.3 | mV | schematic | comparator_offset, tt |
-| Comparator input noise (estimate from `.noise`) | <= 1000 | 403 | 469 | 560 | uV rms | schematic | comparator_noise |
-| Loop coefficient a1 (0.25) | 0.24 to 0.26 | 0.2472 | 0.2477 | 0.2481 | | extracted | coefficients |
-| Resonator coefficient g (0.0013) | 0.000975 to 0.001625 | 0.001300 | 0.001301 | 0.001322 | | extracted | coefficients |
-| Loop coefficient b2 (0.5) | 0.47 to 0.53 | 0.4897 | 0.4902 | 0.4921 | | extracted | coefficients |
-| Loop coefficient c2 (0.25) | 0.235 to 0.265 | 0.2446 | 0.2452 | 0.2455 | | extracted | coefficients |
-| Cs1 p2 path R x C, to VREFP / VREFN | <= 1 | 0.28 / 0.20 | 0.34 / 0.26 | 0.50 / 0.55 | ns | schematic | switches |
-| Input switch Ron spread, 0.35 to 0.85 V | <= 0.8 | 0.09 | 0.23 | 0.64 | kOhm | schematic | switches |
-| Cs2 sample error, differential | <= 1 | 0.016 | 0.268 | 0.268 | mV | extracted | main_fast |
-| Comparator decision, 1 mV | <= 5 | 0.38 | 0.56 | 1.20 | ns | schematic | comparator |
+| OTA1 offset, mean -/+ three sigma of 20 mismatch samples | +-15 | -2.44 | | +2.70 | mV | drawn (OTA1) | ota1_offset, tt |
+| Comparator offset, mean -/+ three sigma of 20 samples, untrimmed | +-50 | -17.1 | | +22.5 | mV | drawn (comparator) | comparator_offset, tt |
+| Comparator input noise (estimate from `.noise`) | <= 1000 | 312 | 383 | 465 | uV rms | drawn (comparator) | comparator_noise |
+| Loop coefficient a1 (0.25) | 0.24 to 0.26 | 0.2460 | 0.2466 | 0.2471 | | drawn | coefficients |
+| Resonator coefficient g (0.0013) | 0.000975 to 0.001625 | 0.001302 | 0.001302 | 0.001319 | | drawn | coefficients |
+| Loop coefficient b2 (0.5) | 0.47 to 0.53 | 0.4891 | 0.4893 | 0.4912 | | drawn | coefficients |
+| Loop coefficient c2 (0.25) | 0.235 to 0.265 | 0.2449 | 0.2455 | 0.2459 | | drawn | coefficients |
+| Cs1 p2 path R x C, to VREFP / VREFN | <= 1 | 0.28 / 0.20 | 0.34 / 0.26 | 0.50 / 0.55 | ns | schematic (switch subcircuits alone) | switches |
+| Input switch Ron spread, 0.35 to 0.85 V | <= 0.8 | 0.09 | 0.23 | 0.64 | kOhm | schematic (switch subcircuit alone) | switches |
+| Cs2 sample error, differential | <= 1 | 0.087 | 0.156 | 0.156 | mV | drawn | main_fast |
+| Comparator decision, 1 mV | <= 5 | 0.59 | 0.91 | 1.98 | ns | drawn (comparator) | comparator |
 | Clock non-overlap | >= 0.3 | 0.50 | 0.64 | 0.98 | ns | schematic | clockgen |
 | Clock time lost a half period | <= 3 | 0.54 | 0.69 | 1.05 | ns | schematic | clockgen |
-| LU.b by area, markers | <= 0 | | 0 | | | layout | lu_b (`signoff/ota1.toml`, no corner) |
-| Bitstream mean at DC 0 / +0.3 / -0.5 FS, fast, five mismatch samples | 0.03 off | | 0 / 0.3 to 0.31 / -0.5 to -0.49 | | FS | extracted | `make mc` (design notes) |
-| FDCM against plain mirrors, phase margin fast / slow | | | 85.9 / 79.8 against 73.1 / 67.5 | | deg | extracted (plain mirrors on the schematic) | `make fdcm` (fdcm_compare, tt, outside CI) |
-| FDCM against plain mirrors, unity-gain frequency fast / slow | | | 96.2 / 48.2 against 110.7 / 56.9 | | MHz | extracted (plain mirrors on the schematic) | `make fdcm` (fdcm_compare, tt, outside CI) |
-| Resonator dead band, fast / slow, every noise source on (not met) | <= 0.0001 | | 0.0002 / 0.0002 | | FS | model (extracted OTA1) | sndr_fast, sndr_slow, tt |
-| Resonator dead band in the ideal loop, positive inputs only, gains from ota1_gain and ota2_gain | | | 0.0001 | | FS | ideal loop | `python3 model/ideal_loop.py` |
-| x1 peak at -6 dBFS | <= 1 | | 0.67 | | FS | model (extracted OTA1) | sndr_fast, tt |
+| Resonator dead band, fast / slow, every noise source on (not met) | <= 0.0001 | | 0.0002 / 0.0002 | | FS | model (drawn) | sndr_fast, sndr_slow, tt |
+| x1 peak at -6 dBFS | <= 1 | | 0.68 | | FS | model (drawn) | sndr_fast, tt |
 | Model bitstream, Verilator against Icarus over 2^16 points: bits that differ | 0 | | 0 | | | model | sndr_fast, tt |
 | Decimator against its 46-tap reference and typed-in runs: mismatched words | 0 | | 0 | | | RTL | decim_bench (no corner) |
 | Decimator outputs unknown after reset (Icarus) | 0 | | 0 | | | RTL | decim_bench (no corner) |
 | Decimator setup / hold slack, slow and fast corners, 5 % derate | >= 0 | | 23.08 / 0.121 | | ns | routed | decim_flow (no corner) |
 | Decimator DRC, antenna and unrouted violations | 0 | | 0 | | | routed | decim_flow (no corner) |
-| Ideal-loop SQNR at -6 dBFS, g = 0.0013, circuit gains against swing, worst corner | | | 73.04 | | dB | model | `python3 model/ideal_loop.py` |
+
+The drawn cells each have a row of their own at tt in their configuration:
+
+| Row | Limit | Value | Unit | View | Run |
+|---|---|---|---|---|---|
+| OTA1 alone, settling to 0.5 %, fast (at every corner) | <= 25 | 10.55 (tt), 13.93 (ss_cold), 15.65 (ss_hot), 13.62 (ff_hot) | ns | extracted OTA1 | ota1_settle (`signoff/ota1.toml`) |
+| OTA2 alone, settling to 0.5 %, fast | <= 25 | 14.04 | ns | extracted OTA2 | ota2_settle (`signoff/ota2.toml`) |
+| int1 alone, a1 / g | 0.24 to 0.26 / 0.000975 to 0.001625 | 0.2466 / 0.001303 | | extracted int1, other blocks schematic | int1_a1, int1_g (`signoff/int1.toml`) |
+| int2 alone, b2 / c2 | 0.47 to 0.53 / 0.235 to 0.265 | 0.4890 / 0.2454 | | extracted int2, other blocks schematic | int2_b2, int2_c2 (`signoff/int2.toml`) |
+| Comparator alone, decision for 1 mV | <= 5 | 0.906 | ns | extracted comparator | comparator_decision (`signoff/comparator.toml`) |
+| LU.b by area, markers, each drawn cell | <= 0 | 0 | | layout | lu_b (each cell's configuration, no corner) |
+
+Figures from other runs, kept from before the network, OTA2 and the comparator were drawn (model or OTA1
+extracted only), are in the design notes: the mismatch run of the whole modulator (`make mc`), the FDCM
+comparison (`make fdcm`), the figure of merit (`make datasheet`) and the ideal loop (`python3
+model/ideal_loop.py`).
 
 ![x1, x2 and BS of the whole modulator in fast mode at tt](doc/main_fast_tt.png)
 
-The plot shows both integrator outputs and the bitstream of the main_fast record at tt in the CI run
-(extracted OTA1, DC -0.5 FS). It is generated by `python3 doc/plots.py build/signoff/atrivo/spec/main_fast/tt`
-after a run.
+The plot shows both integrator outputs and the bitstream of the main_fast record at tt in the CI run of
+9603ccf (drawn cells extracted, DC -0.5 FS): x1 stays within +-0.25 V and x2 within +-0.2 V, and BS is high
+one cycle in four. It is generated by `python3 doc/plots.py build/signoff/atrivo/spec/main_fast/tt` after a
+run.
 
-The design notes (`doc/design_notes.rst`) hold the block figures, the crossings of supply, temperature and
-passives, the mismatch runs, the real-number model, the decimator, and every design failure with its cause
-and fix. Still open, as listed in `signoff/pending`: the dead band of 0.0002 FS against its 0.0001 FS target,
-the SNDR budget of 71.5 dB (70.65 dB at the worst corner, the 70 dB limit is met), the 19 ns settling target at
-ss_cold and ss_hot (the 25 ns limit is met) and the stability bench's fixtures at ff, 1.32 V, -20 C.
+The design notes (`doc/design_notes.rst`) hold the block figures, the drawn cells with their figures
+schematic against extracted, the crossings of supply, temperature and passives, the mismatch runs, the
+real-number model, the decimator, the CI time of each bench, and every design failure with its cause and
+fix. Still open, as listed in `signoff/pending`: the dead band of 0.0002 FS against its 0.0001 FS target,
+the SNDR budget of 71.5 dB (70.66 dB at the worst corner, the 70 dB limit is met), the 19 ns settling target
+at ss_cold (22.08 ns, the 25 ns limit is met), the stability bench's fixtures at ff, 1.32 V, -20 C, the power
+budget targets, and the parts not built yet: power-down, the drawings of the clock generator, the bias and
+the DAC drivers, the top cell, and the datasheet on the drawn cells.
 
 ## Layout
 
