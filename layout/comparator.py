@@ -88,7 +88,6 @@ def device(kind, w, l, ng, inner, side, a, b, gate):
     mos.gate(y0 - 0.33)
     centre = (mos.fingers[0][0] + mos.fingers[-1][1]) / 2
     if l < 0.3:
-        box("GatPoly", mos.fingers[0][0] - 0.1, y0 - 0.48, mos.fingers[-1][1] + 0.1, y0 - 0.18)
         box("Metal1", centre - 0.35, y0 - 0.42, centre + 0.35, y0 - 0.24)
     stack(centre, y0 - 0.33, "Metal1", "Metal3")
     riser(gate, centre, y0 - 0.33, down)
@@ -149,7 +148,6 @@ def dummy(side, inner):
 # Tail at the axis, the pair, a dummy, then the latch, the isolation inverters and the NAND gate.
 tail = Mos("nmos", 4, 0.13, 2, -0.66, N_ROW)
 tail.gate(N_ROW - 0.33)
-box("GatPoly", tail.fingers[0][0] - 0.1, N_ROW - 0.48, tail.fingers[-1][1] + 0.1, N_ROW - 0.18)
 box("Metal1", -0.35, N_ROW - 0.42, 0.35, N_ROW - 0.24)
 stack(0.0, N_ROW - 0.33, "Metal1", "Metal3")
 riser("clk", 0.0, N_ROW - 0.33, "low")

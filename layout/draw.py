@@ -138,8 +138,10 @@ class Mos:
             self.extend(self.strips, y)
 
 
+# A finger under 0.16 um is narrower than its contact, so the bar runs 0.1 um past the end fingers.
 def gate_bar(fingers, y, half=0.15):
-    box("GatPoly", fingers[0][0], y - half, fingers[-1][1], y + half)
+    reach = 0.1 if fingers[0][1] - fingers[0][0] < 0.16 else 0
+    box("GatPoly", fingers[0][0] - reach, y - half, fingers[-1][1] + reach, y + half)
     centres = [(a + b) / 2 for a, b in fingers]
     for xc in centres:
         box("Cont", xc - 0.08, y - 0.08, xc + 0.08, y + 0.08)

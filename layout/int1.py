@@ -141,13 +141,10 @@ TRACK_V = {"vrefp": 78.0, "vrefn": 79.0, "vcmi": 80.0, "vcmo": 81.0}
 V_EDGE = 82.5
 
 
-# A 0.13 um finger is narrower than its gate contact, so the bar reaches 0.1 um past the end fingers.
 def device(s, kind, w, l, ng, x0, rail):
     height = w / ng
     mos = Mos(kind, w, l, ng, x0, V_ROW if s > 0 else -(V_ROW + height))
     mos.gate(s * V_GATE)
-    if l < 0.16:
-        box("GatPoly", mos.fingers[0][0] - 0.1, s * V_GATE - 0.15, mos.fingers[-1][1] + 0.1, s * V_GATE + 0.15)
     xg = sum(mos.fingers[ng // 2]) / 2
     vwire("Metal1", xg, s * V_GATE, s * RAIL_V[rail])
     stack(xg, s * RAIL_V[rail], "Metal1", "Metal2")

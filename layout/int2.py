@@ -72,8 +72,6 @@ for kind, w, l, ng, x0, a, b, gate in SWITCHES:
     device.gate(ROW_Y - 0.33)
     centre = (device.fingers[0][0] + device.fingers[-1][1]) / 2
     if l < 0.3:
-        # A finger of 0.13 um is narrower than its contact: widen the bar past the outer fingers.
-        box("GatPoly", device.fingers[0][0] - 0.1, ROW_Y - 0.48, device.fingers[-1][1] + 0.1, ROW_Y - 0.18)
         box("Metal1", centre - 0.35, ROW_Y - 0.42, centre + 0.35, ROW_Y - 0.24)
     stack(centre, ROW_Y - 0.33, "Metal1", "Metal3")
     riser(gate, centre, ROW_Y - 0.33)
