@@ -1316,6 +1316,10 @@ runs and the Verilator builds, are left out: the table adds up to 112 of the 122
      - tt
      - 4
 
+The CI run of the next code commit (d0143f7), which moved one piece of the drawing scripts into
+``layout/draw.py`` with every GDS shape unchanged, gave the same value in every row in 18 minutes 36 seconds
+and 115.0 CPU-minutes (6832 s user and 67 s system).
+
 The longest bench is main_fast (about 6 CPU-minutes a corner), and the longest single run is agree at tt
 (15.5 CPU-minutes, three records side by side). On a 2-core machine 122 CPU-minutes would take about 61
 minutes of wall time with both cores busy (an estimate; CI was not run on 2 cores).

@@ -45,7 +45,8 @@ decimator by 16 turns the bitstream into 13-bit words.
 
 Every figure below comes from the CI run of 2026-12-25 on commit 9603ccf (`.ci/run` in a fresh clone with an
 empty HOME; `signoff run` on each configuration in `signoff/`, per-corner values in
-`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The view column says what was
+`build/signoff/atrivo/spec/values.csv`) unless the run column names another. The CI run of d0143f7, whose
+drawing scripts give the same GDS shapes, gave the same value in every row. The view column says what was
 simulated. "drawn" means that OTA1, OTA2, int1, int2 and the comparator are simulated from their extracted
 netlists (Magic's extraction with the parallel fingers merged, every parasitic capacitor kept) while the
 clock generator, the bias and the DAC drivers are schematics (SG13G2 devices with junction areas and
