@@ -1,31 +1,22 @@
-import re
 import sys
 from collections import defaultdict
 
+from merge import lines_of, value
+
 SOURCES = ["bgp", "bgn"]
 TARGETS = ["t1p", "t1n", "sum1p", "sum1n"]
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
 def farads(text):
-    match = NUMBER.match(text)
-    unit = match.group(2).lower() if match else None
-    if unit not in SCALE:
+    try:
+        return value(text)
+    except ValueError:
         sys.exit(f"coupling: cannot read the capacitance {text!r}")
-    return float(match.group(1)) * SCALE[unit]
 
 
 def statements(path):
-    joined = []
-    with open(path) as netlist:
-        for line in netlist:
-            line = line.split("$")[0].rstrip()
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                joined.append(line)
-    return joined
+    lines = (line.split("$")[0].rstrip() for line in lines_of(path))
+    return [line for line in lines if line and not line.startswith("*")]
 
 
 def main():
